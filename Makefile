@@ -1,0 +1,55 @@
+# ============================================================================
+# Makefile: HUAB netlists, main simulation, tests and sign-off
+# ============================================================================
+
+CELLS      := balpair preamp gainamp gainfb loopgm gatecm bias
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS   := $(CELLS:%=build/netlist/%.spice)
+CONFIGS    := $(wildcard signoff/*.toml)
+SIGNOFF    ?= signoff
+
+.PHONY: all netlist sim test test-measure signoff clean
+
+all: netlist
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+# xschem runs one after another, since several at once can exit with no
+# netlist.
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' </dev/null \
+	    -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+.NOTPARALLEL: netlist
+
+# ----------------------------------------------------------------------------
+# Main simulation: whole channel at the typical corner
+# ----------------------------------------------------------------------------
+
+sim: netlist
+	$(SIGNOFF) sim signoff/huab.toml function --corner tt
+	tclsh tcl/plot_function.tcl build/signoff/huab.sim.function/spec/function doc/function_tt.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: netlist test-measure signoff
+
+test-measure:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* psr.sp: supply rejection at 22 kHz, input-referred
+.include ../spice/huab.spice
+.include bench_models.spice
+
+.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01
+
+* supplies and bias
+vdd      vdd    0      dc {vdd}
+vbr      vbr    0      dc {vdd}
+ibias    0      ibias  dc 10u
+rbias    ibias  0      10meg
+cbias    ibias  0      1p
+
+* channel, bridge and ADC load
+xdut     vdd vbr 0 ibias bra brb inp inn vout vcm  huab
+xbridge  bra brb inp inn 0  bridge imbalance={imbalance} vac=1
+cadc     vout   0      2p
+
+.control
+set num_threads=1
+op
+let residual_uv = 1e6 * (v(inp) - v(inn))
+let loopgm_input_mv = 1e3 * (v(xdut.outp) - v(xdut.outn))
+print residual_uv loopgm_input_mv
+
+* signal path
+ac lin 1 22k 22k
+let gain_db = vdb(vout) - db(v(inp) - v(inn))
+print gain_db
+
+* VDD and VBR rippled together, then each alone
+alter @v.xbridge.v1[acmag] = 0
+alter @v.xbridge.v4[acmag] = 0
+alter @vdd[acmag] = 1
+alter @vbr[acmag] = 1
+ac lin 1 22k 22k
+let psr_db = vdb(vout) - ac1.gain_db
+alter @vbr[acmag] = 0
+ac lin 1 22k 22k
+let psr_vdd_db = vdb(vout) - ac1.gain_db
+alter @vdd[acmag] = 0
+alter @vbr[acmag] = 1
+ac lin 1 22k 22k
+let psr_vbr_db = vdb(vout) - ac1.gain_db
+print ac2.psr_db ac3.psr_vdd_db ac4.psr_vbr_db
+.endc
+.end

@@ -1,0 +1,158 @@
+# ============================================================================
+# post.tcl: figures from the testbenches' waveform files
+# ============================================================================
+# Usage: tclsh tcl/post.tcl BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR.
+# Any missing or garbled file, or a figure that cannot be found, is an error
+# and exits non-zero.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set carrier 22e3
+
+# ----------------------------------------------------------------------------
+# Start-up windows
+# ----------------------------------------------------------------------------
+# A channel stuck in a wrong state can look settled, so the final values
+# must also lie where a running channel puts them.
+set windows {
+    vout_vcm   {-0.25 0.25}
+    vin        {-1e-3 1e-3}
+    preamp_cm  {0.35  0.95}
+    vcm        {0.70  1.10}
+}
+
+proc final_value {times values span} {
+    set end [lindex $times end]
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $end - $span} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
+proc check_windows {data names} {
+    set times [dict get $data scale]
+    set failed {}
+    foreach name $names {
+        if {$name eq "vout_vcm"} {
+            set values {}
+            foreach out [dict get $data vout] reference [dict get $data vcm] {
+                lappend values [expr {$out - $reference}]
+            }
+        } else {
+            set values [dict get $data $name]
+        }
+        set final [final_value $times $values 1e-3]
+        lassign [dict get $::windows $name] low high
+        puts [format "final_%s = %.6g" $name $final]
+        if {$final < $low || $final > $high} {
+            lappend failed $name
+        }
+    }
+    return $failed
+}
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+proc post_thd {folder} {
+    set data [measure::read_data [file join $folder thd.out] {vout vin}]
+    set times [dict get $data scale]
+    set to [lindex $times end]
+    set from [expr {$to - 20.0 / $::carrier}]
+    set out [lindex [measure::fourier $times [dict get $data vout] $::carrier 1 $from $to] 0]
+    set in [lindex [measure::fourier $times [dict get $data vin] $::carrier 1 $from $to] 0]
+    puts [format "thd_gain_db = %.6g" [expr {20.0 * log10($out / $in)}]]
+    puts [format "thd_dbc = %.6g" [measure::thd_dbc $times [dict get $data vout] $::carrier $from $to]]
+}
+
+proc post_function {folder} {
+    set data [measure::read_data [file join $folder function.out] {vout vin vcm gate_a gate_b}]
+    set times [dict get $data scale]
+    set to [lindex $times end]
+    set from [expr {$to - 1e-3}]
+    set out [lindex [measure::fourier $times [dict get $data vout] $::carrier 1 $from $to] 0]
+    set in [lindex [measure::fourier $times [dict get $data vin] $::carrier 1 $from $to] 0]
+    puts [format "final_gate_a = %.6g" [final_value $times [dict get $data gate_a] 1e-3]]
+    puts [format "final_gate_b = %.6g" [final_value $times [dict get $data gate_b] 1e-3]]
+    puts [format "gain_db = %.6g" [expr {20.0 * log10($out / $in)}]]
+}
+
+proc post_startup {folder} {
+    set data [measure::read_data [file join $folder startup.out] {vout vcm vin preamp_cm gate_a gate_b}]
+    set times [dict get $data scale]
+    set failed [check_windows $data {vout_vcm vin preamp_cm}]
+    set settle [measure::settle_time $times [dict get $data vout] 5e-3 25e-3 30e-3]
+    if {[llength $failed] > 0} {
+        # A channel that never started is reported as never settled.
+        puts "stuck: final [join $failed {, }] outside the running window"
+        set settle [lindex $times end]
+    }
+    puts [format "settle_ms = %.6g" [expr {1e3 * $settle}]]
+}
+
+proc post_bias_start {folder} {
+    set data [measure::read_data [file join $folder bias_start.out] {preamp_cm vcm vout vin}]
+    set times [dict get $data scale]
+    set failed [check_windows $data {preamp_cm vcm vout_vcm vin}]
+    set final [final_value $times [dict get $data preamp_cm] 1e-3]
+    set settle [measure::settle_time $times [dict get $data preamp_cm] [expr {0.05 * $final}] \
+        [expr {[lindex $times end] - 1e-3}] [lindex $times end]]
+    if {[llength $failed] > 0} {
+        puts "stuck: final [join $failed {, }] outside the running window"
+        set settle [lindex $times end]
+    }
+    puts [format "settle_us = %.6g" [expr {1e6 * $settle}]]
+}
+
+proc post_loop {folder} {
+    set data [measure::read_data [file join $folder loop.out] {returned injected}]
+    set frequencies [dict get $data scale]
+    set loop [measure::injection_loop [dict get $data returned] [dict get $data injected]]
+    set margins [measure::loop_margins $frequencies $loop]
+    puts [format "t0_db = %.6g" [measure::magnitude_at $frequencies $loop 0.1]]
+    puts [format "fc_hz = %.6g" [dict get $margins fc]]
+    puts [format "pm_deg = %.6g" [dict get $margins pm]]
+}
+
+proc post_stability {folder} {
+    set margins {}
+    foreach loop {gain cm} {
+        foreach setting {0 0.01 -0.01} {
+            set run1 [measure::read_data [file join $folder ${loop}_run1_$setting.out] {v1 i1}]
+            set run2 [measure::read_data [file join $folder ${loop}_run2_$setting.out] {v2 i2}]
+            set gain [measure::tian_loop [dict get $run1 v1] [dict get $run1 i1] \
+                [dict get $run2 v2] [dict get $run2 i2]]
+            set found [measure::loop_margins [dict get $run1 scale] $gain]
+            set label [string map {- minus . p} $setting]
+            puts [format "fc_%s_%s_hz = %.6g" $loop $label [dict get $found fc]]
+            puts [format "pm_%s_%s_deg = %.6g" $loop $label [dict get $found pm]]
+            lappend margins [dict get $found pm]
+        }
+    }
+    puts [format "pm_deg = %.6g" [measure::least $margins]]
+}
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv bench folder
+    if {$folder eq "" && [info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {$bench eq "" || $folder eq "" || [info commands post_$bench] eq ""} {
+        puts stderr "usage: tclsh post.tcl thd|function|startup|bias_start|loop|stability FOLDER"
+        exit 2
+    }
+    if {[catch {post_$bench $folder} message]} {
+        puts stderr "post.tcl $bench: $message"
+        exit 1
+    }
+}
