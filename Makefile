@@ -8,7 +8,7 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 
-.PHONY: all netlist sim test test-measure signoff clean
+.PHONY: all netlist schematics sim test test-measure signoff clean
 
 all: netlist
 
@@ -18,7 +18,15 @@ all: netlist
 # xschem runs one after another, since several at once can exit with no
 # netlist.
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) schematics
+
+# The generated schematics are typed out again under build/schematics, and
+# sign-off compares them with the committed ones.
+schematics:
+	@mkdir -p build/schematics
+	python3 xschem/gen/gainstage.py build/schematics
+	python3 xschem/gen/loop.py build/schematics
+	python3 xschem/gen/bias.py build/schematics/bias.sch
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -42,6 +42,11 @@ alter @vdd[acmag] = 0
 alter @vbr[acmag] = 1
 ac lin 1 22k 22k
 let psr_vbr_db = vdb(vout) - ac1.gain_db
-print ac2.psr_db ac3.psr_vdd_db ac4.psr_vbr_db
+setplot ac2
+print psr_db
+setplot ac3
+print psr_vdd_db
+setplot ac4
+print psr_vbr_db
 .endc
 .end

@@ -48,28 +48,28 @@ foreach setting 0 0.01 -0.01
 
   alter @v.xdut.vprobe_g[acmag] = 1
   ac dec 20 1 1g
-  let v1 = v(xdut.vout)
+  let v1 = v(vout)
   let i1 = i(v.xdut.vprobe_g)
-  wrdata gain_run1_$setting.out v1 i1
+  wrdata gain_run1_$setting v1 i1
   alter @v.xdut.vprobe_g[acmag] = 0
   alter @i.xdut.iprobe_g[acmag] = 1
   ac dec 20 1 1g
-  let v2 = v(xdut.vout)
+  let v2 = v(vout)
   let i2 = i(v.xdut.vprobe_g)
-  wrdata gain_run2_$setting.out v2 i2
+  wrdata gain_run2_$setting v2 i2
   alter @i.xdut.iprobe_g[acmag] = 0
 
   alter @v.xdut.vprobe_c[acmag] = 1
   ac dec 20 0.01 100meg
   let v1 = v(xdut.cmc)
   let i1 = i(v.xdut.vprobe_c)
-  wrdata cm_run1_$setting.out v1 i1
+  wrdata cm_run1_$setting v1 i1
   alter @v.xdut.vprobe_c[acmag] = 0
   alter @i.xdut.iprobe_c[acmag] = 1
   ac dec 20 0.01 100meg
   let v2 = v(xdut.cmc)
   let i2 = i(v.xdut.vprobe_c)
-  wrdata cm_run2_$setting.out v2 i2
+  wrdata cm_run2_$setting v2 i2
   alter @i.xdut.iprobe_c[acmag] = 0
 end
 .endc

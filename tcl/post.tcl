@@ -124,8 +124,8 @@ proc post_stability {folder} {
     set margins {}
     foreach loop {gain cm} {
         foreach setting {0 0.01 -0.01} {
-            set run1 [measure::read_data [file join $folder ${loop}_run1_$setting.out] {v1 i1}]
-            set run2 [measure::read_data [file join $folder ${loop}_run2_$setting.out] {v2 i2}]
+            set run1 [measure::read_data [file join $folder ${loop}_run1_$setting] {v1 i1}]
+            set run2 [measure::read_data [file join $folder ${loop}_run2_$setting] {v2 i2}]
             set gain [measure::tian_loop [dict get $run1 v1] [dict get $run1 i1] \
                 [dict get $run2 v2] [dict get $run2 i2]]
             set found [measure::loop_margins [dict get $run1 scale] $gain]

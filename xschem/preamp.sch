@@ -94,17 +94,17 @@ T {matched to MINP, common centroid in layout} 640 240 0 0 0.2 0.2 {}
 T {loads} 160 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RLN
 W=1
-L=100
+L=85
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 370 0 0 {name=l17 lab=OUTN}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l19 lab=VSS}
-T {33 kohm: I*RL 0.65 V at 27 C, drains stay 4 UT inside saturation at ff, 85 C, 1.62 V} 240 440 0 0 0.2 0.2 {}
+T {28 kohm: I*RL 0.55 V at 27 C, so the drains stay saturated at ff, 85 C, 1.62 V with res high} 240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RLP
 W=1
-L=100
+L=85
 model=res_high_po
 spiceprefix=X
 mult=1}

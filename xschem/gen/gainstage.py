@@ -128,15 +128,15 @@ symbol(OUT + '/gainamp.sym', 'gainamp', pins)
 
 # ---------------------------------------------------------------- gainfb
 F = S['fb']
-sh = Sheet('%s\ngainfb.sch  difference network, gain 20.5 to VCM\n%s' % (RULE, RULE))
+sh = Sheet('%s\ngainfb.sch  difference network, gain 23.5 to VCM\n%s' % (RULE, RULE))
 pins = [('OUTP', 'ipin'), ('OUTN', 'ipin'), ('VCM', 'ipin'), ('VOUT', 'iopin'), ('SP', 'opin'), ('SN', 'opin'),
         ('VSS', 'iopin')]
 for i, (n, k) in enumerate(pins):
     sh.pin(k, n, -20, -220 + 20 * i)
-sh.body += text('Every resistor is the same res_high_po unit, so the gain is the unit ratio 20.5 = 20 + (1 || 1).\n'
-                'The preamplifier gives 19.8 dB loaded, so the stage makes up the rest of the 46 dB.', 140, -200, 0.25)
+sh.body += text('Every resistor is the same res_high_po unit, so the gain is the unit ratio 23.5 = 23 + (1 || 1).\n'
+                'The preamplifier gives 18.8 dB loaded, so the stage makes up the rest of the 46 dB.', 140, -200, 0.25)
 
-SERIES = 20
+SERIES = 23
 
 def side(tag, y, inp, node, top):
     w, l = F['unit']['w'], F['unit']['l']
