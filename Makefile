@@ -8,9 +8,16 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 
-.PHONY: all netlist schematics sim test test-measure signoff clean
+.PHONY: all setup netlist schematics sim crossings test test-measure signoff clean
 
 all: netlist
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+setup:
+	bash tools/setup.sh
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -28,7 +35,7 @@ schematics:
 	python3 xschem/gen/loop.py build/schematics
 	python3 xschem/gen/bias.py build/schematics/bias.sch
 
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch | setup
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' </dev/null \
 	    -o $(abspath $(@D)) -N $(@F) $<
@@ -40,15 +47,25 @@ build/netlist/%.spice: xschem/%.sch
 # Main simulation: whole channel at the typical corner
 # ----------------------------------------------------------------------------
 
-sim: netlist
+sim: setup netlist
 	$(SIGNOFF) sim signoff/huab.toml function --corner tt
 	tclsh tcl/plot_function.tcl build/signoff/huab.sim.function/spec/function doc/function_tt.png
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges, run once outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ss_cold_high_supply_low_rc,ss_cold_high_supply,ss_cold_low_rc,ff_hot_low_supply,ff_hot_low_supply_high_rc
+
+crossings: netlist
+	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability startup power function bias_start \
+	    --corner $(CROSSINGS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: netlist test-measure signoff
+test: setup netlist test-measure signoff
 
 test-measure:
 	tclsh tests/all.tcl

@@ -1,0 +1,165 @@
+============
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause
+and the fix. Figures are from the schematic.
+
+1. Preamplifier
+===============
+
+1.1 Preamplifier gain short of its allocation
+---------------------------------------------
+
+The plan allocated 23 dB to the preamplifier at gm/I of 25 per volt. The
+pfet_01v8_lvt pair reached only about 20 to 22 per volt at 20 uA per side
+with WL of 10,000 um^2 (W/L of 2500 to 10,000 changed it by 10%), and the
+output resistance of the L 2 devices and the gain stage's 150 kohm input
+resistors load the 33 kohm poly loads. The loaded gain was 19.8 dB at tt.
+The gain stage ratio was raised to make up the 46 dB.
+
+1.2 Pair out of saturation at the hot, low-supply crossing
+----------------------------------------------------------
+
+At ff, 85 C, 1.62 V with resistors high, the lvt pair's Vsg was only
+0.15 V, so its source sat 0.16 V above drains that carried I*RL of 0.79 V.
+THD at 2 mV peak was -50 dBc there while the CI corners gave -77 dBc or
+better. The loads were cut from 33 to 28 kohm (I*RL 0.55 V at 27 C), which
+gave -68 dBc at the crossing, and the gain stage ratio went from 20.5 to
+23.5 to keep the gain centred.
+
+2. Gain stage
+=============
+
+2.1 Noise of the first cut
+--------------------------
+
+The first gainamp had 31 nV/rtHz at its input because its NMOS mirror had
+more gm than the input pair (94 against 78 uS). A long, low-gm/I mirror
+(28/14), a W/L 68 pair and a 24 uA tail brought it to 24 nV/rtHz at tt.
+
+2.2 Phase margin lost to the feedback resistors
+-----------------------------------------------
+
+With 0.69 um wide 150 kohm units, about 0.42 pF spread along Rf, and the
+pair's gate capacitance at the summing node, left 50 degrees at 0.5 MHz.
+Units 0.35 um wide, a 53 fF lead capacitor across each Rf and a 65 kohm
+nulling resistor restored more than 65 degrees at every corner.
+
+2.3 Reference pin too low at slow_cold
+--------------------------------------
+
+Self-cascode mirrors of pfet_01v8 needed 1.2 V of Vsg, which left the IBN
+pin at 0.41 V at slow_cold, too low for the bias cell's cascoded sink.
+pfet_01v8_lvt mirrors put it at 0.88 V.
+
+2.4 Output range at the hot, low-supply crossing
+------------------------------------------------
+
+The linear range was 0.41 to 1.36 V at ff, 85 C, 1.62 V, because the
+driver's Vdsat was 0.26 V. A wider self-cascode unit, a 14/4 driver and
+L 2 input devices gave 0.30 to 1.41 V.
+
+3. Balance loop transconductor and gate common mode
+===================================================
+
+3.1 No model for long single devices
+------------------------------------
+
+pfet_01v8_lvt at L 60 um gave "could not find a valid modelname", since
+the 01v8 bins stop at L 20.2 um, and nfet_01v8 has no bin under W 0.42 um.
+Long devices are built as series stacks of L 20 um units, and the narrowest
+NMOS is 0.42 um.
+
+3.2 Gate node resistance of 1.75 Gohm
+-------------------------------------
+
+Single L 20 um output devices at 2.5 nA had gds of about 0.28 nS each,
+which would have left a DC loop gain near 25. Four L 20 um devices in
+series for every sink and source give 11 to 13 Gohm at each gate with the
+gates still working down to 0.1 V. The loop bench reads t0_db of 46 to
+47 dB at 0.1 Hz.
+
+3.3 Common-mode start-up stalled about 1 ms
+-------------------------------------------
+
+The first start-up detector released the pull-down 108 mV above VG_CM,
+and the 2.5 nA sinks then had to finish the descent against about 14 pF of
+fold-mirror gate capacitance. The detector now compares the gate-side sum
+with a fixed 35 nA plus 2 nA and trips about 20 mV above VG_CM.
+
+4. Bias
+=======
+
+4.1 Nanoamp ratios drifting with corner
+---------------------------------------
+
+ILGM was 11.8 nA at slow_cold against 19.7 nA at tt. The kit's corner
+threshold shift scales with a device's total width, so a 31-finger diode
+and a 1-finger output moved apart. Separate single-finger units for the
+nanoamp mirror and the core PMOS fixed the ratio to within 1%.
+
+4.2 Core supply rejection
+-------------------------
+
+IPRE moved 1%/V and VCM had only -47 dB of ripple rejection, because the
+core's PMOS mirror sat at the edge of saturation and the core divides its
+drain errors only by ln K. Long (L 8) PMOS units, a cascode bias 0.44 V
+down and a long, wide VCM cascode gave -55 to -61 dB on VCM.
+
+4.3 VCM following absolute temperature
+--------------------------------------
+
+A core current through a resistor alone spans 0.76 to 1.07 V over the
+corners. Adding an NMOS Vgs in series with the resistor balances the PTAT
+and CTAT shares, and VCM stays at 0.90 to 0.93 V.
+
+4.4 VG_CM replica input
+-----------------------
+
+The replica current's input sat at an lvt diode's Vgs (0.42 to 0.52 V),
+which spread VBR/I_r by +8/-6%. A common-gate loop holds the input at 0.19
+to 0.26 V, and the spread is now -2.9 to +4.4% including the crossings.
+
+5. Testbenches and measurements
+===============================
+
+5.1 Fourier window leakage
+--------------------------
+
+The first THD figure at tt was -61.5 dBc, with harmonics 2 to 5 all near
+0.17 mV. The Fourier routine integrated from the first time point inside
+the window but divided by the full window, so the 0.9 V DC level leaked
+into every harmonic. Steps are now clipped to the window with interpolated
+edges, and THD reads -84.6 dBc. A test with a DC level on a grid that
+misses the window edges now guards it.
+
+5.2 Settling mean over a short window
+-------------------------------------
+
+The settling routine divided the integral over the mean window by the
+window's nominal length, not the span its samples covered, which biased
+the mean and the settling time (4.20 against 4.16 ms on a known
+exponential). It now divides by the covered span.
+
+5.3 Noise analysis without an AC source
+---------------------------------------
+
+ngspice aborted the .noise run with "Too many iterations without
+convergence" when the named input source (VDD) had no AC value. The bridge
+carrier source, which has one, is now named, and the input-referred figure
+is still taken through the measured gain.
+
+5.4 Single-point AC measures
+----------------------------
+
+`meas ac ... find ... at=22k` fails on a one-point sweep. The benches take
+the value directly as a vector and print it, and figures from earlier AC
+runs are named with their plot (ac1.gain_db).
+
+5.5 xschem exit code 10
+-----------------------
+
+xschem wrote the netlist but exited with code 10 when a symbol's pin
+directions differed from the schematic's ipin and opin. The build treats
+that as an error, and every symbol now matches its schematic.

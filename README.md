@@ -1,0 +1,94 @@
+# HUAB readout channel
+
+HUAB is the analog readout channel of a piezoresistive MEMS magnetometer on
+SKY130. It amplifies the 22 kHz resonant carrier of a Wheatstone bridge of
+four 1 kohm gauges by 46 dB and rejects the bridge supply's noise by
+feedback balancing of the bridge. A triode pfet_01v8 sits in series with
+each bridge branch, and a slow loop steers their gates until the
+preamplifier's DC output is zero. A 20 pF cap_mim_m3_1 from each gate to the
+bridge supply holds Vgs at the carrier, so supply ripple cannot modulate
+Rds, and the balanced bridge passes only the ripple that the channel's own
+offset leaves. The technique follows "Supply-noise rejection of the
+Wheatstone bridge: application to piezoresistive MEMS" (translated title),
+sections 3 and 4.
+
+## 1. Block diagram
+
+```
+  VBR ──┬───────────────┬─────────────────────────────┐
+        │               │                             │
+       CA  MPA      MPB  CB        balpair            bias: cascode mirrors,
+        │  │GA        GB│ │                            constant-gm core,
+        └──┤            ├─┘                            VG_CM replica, VCM
+          BRA          BRB                              │
+           R1           R2          gauges (bench)      │ IPRE IGA ILGM IGCM
+           ├── INP  INN ─┤                              │ VG_CM VCM
+           R3           R4                              │
+  VSS ─────┴─────────────┴────                          │
+                INP, INN ──> preamp ──OUTP/OUTN──> gainfb + gainamp ──> VOUT (2 pF ADC)
+                                          │                    VCM
+                                          └──> loopgm ──> GA, GB
+                                                 ^ CMC, PDN
+                                               gatecm (gate mean at VG_CM)
+```
+
+The preamplifier and the balancing pair form the core (huab_core), which
+is to be drawn as one common-centroid layout. The gain stage is a
+two-stage Miller amplifier (gainamp) in a resistive difference network
+(gainfb) referred to VCM.
+
+## 2. Ports
+
+The channel's ports are listed below. The gauges belong to the testbench.
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| VDD | supply | Channel supply, 1.62 to 1.98 V |
+| VBR | supply | Bridge top rail, sources and n-well of the balancing pair, MIM bottom plates, VG_CM replica |
+| VSS | ground | Common ground |
+| IBIAS | input | 10 uA from the bench into an NMOS cascode diode |
+| BRA, BRB | output | Balancing PMOS drains, to the bridge branches |
+| INP, INN | input | Bridge midpoints |
+| VOUT | output | Single-ended output centred on VCM, drives the ADC sampling capacitor |
+| VCM | output | Output reference, about 0.9 V |
+
+## 3. Results at the typical corner
+
+The table gives the channel's figures at tt (1.8 V, 27 C). Every figure is
+from the schematic with estimated wire loads, made by
+`signoff sim signoff/huab.toml BENCH --corner tt` on the bench named.
+Rows over corners and mismatch are judged by `make test`.
+
+RESULTS_TABLE
+
+## 4. Use
+
+Two commands do everything on a fresh machine with the tools below.
+
+| Command | What it does |
+|---------|--------------|
+| `make sim` | Netlists the leaf cells and runs the function bench at tt (the whole channel from power-up with a 1 mV carrier), then plots VOUT, GA and GB to doc/function_tt.png |
+| `make test` | Netlists, runs the measurement tests (tcltest) and then `signoff run` on each configuration in signoff/ |
+
+`make crossings` runs the benches once at the crossings of the supply,
+temperature, process and passive ranges (sweeps/crossings.toml). It is not
+part of CI.
+
+The project needs `signoff`, the sign-off command installed on the
+machine, and the SKY130 PDK under $PDK_ROOT. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. Parts
+and figures not yet met are listed in signoff/pending, which CI prints.
+.ci/run installs the other tools from Debian where they are missing:
+ngspice, xschem, Tcl with tcllib, GNU make, patch and gnuplot.
+
+## 5. Sources
+
+| Path | Contents |
+|------|----------|
+| xschem/ | Leaf cells: balpair, preamp (drawn by hand), gainamp, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
+| spice/ | Hand-written levels: huab_core, gainstage, huab, and the estimated wire loads |
+| benches/ | ngspice testbenches and the shared bridge model |
+| tcl/ | Measurements used by the benches (Fourier, settling, loop margins) and the plot |
+| tests/ | tcltest tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review, design notes and plots |
