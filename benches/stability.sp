@@ -12,8 +12,8 @@ xnet     OUTP OUTN VCM VOUT sum_p sum_n VSS                 gainfb
 xamp     VDD VSS sum_p sum_n amp_out iga                    gainamp
 vprobe_g VOUT amp_out dc 0 ac 0
 iprobe_g 0 VOUT dc 0 ac 0
-xloop    VDD VSS OUTP OUTN GA GB cmc pdn ilgm               loopgm
-xcm      VDD VSS GA GB vg_cm cmc_drive pdn igcm             gatecm
+xloop    VDD VSS OUTP OUTN GA GB cmc pdn boost_n ilgm       loopgm
+xcm      VDD VSS GA GB vg_cm cmc_drive pdn boost_n igcm     gatecm
 vprobe_c cmc cmc_drive dc 0 ac 0
 iprobe_c 0 cmc dc 0 ac 0
 xbias    VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias

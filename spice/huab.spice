@@ -7,8 +7,8 @@
 .subckt huab VDD VBR VSS IBIAS BRA BRB INP INN VOUT VCM
 xcore  VDD VBR VSS INP INN BRA BRB GA GB OUTP OUTN ipre   huab_core
 xgain  VDD VSS OUTP OUTN VCM VOUT iga                     gainstage
-xloop  VDD VSS OUTP OUTN GA GB cmc pdn ilgm               loopgm
-xcm    VDD VSS GA GB vg_cm cmc pdn igcm                   gatecm
+xloop  VDD VSS OUTP OUTN GA GB cmc pdn boost_n ilgm       loopgm
+xcm    VDD VSS GA GB vg_cm cmc pdn boost_n igcm           gatecm
 xbias  VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias
 xwire  VSS VOUT VCM cmc pdn ipre iga ilgm igcm vg_cm      top_wires
 .ends huab

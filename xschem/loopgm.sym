@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 7 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -35,9 +35,12 @@ T {CMC} -75 114 0 0 0.2 0.2 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=PDN dir=in}
 L 7 -100 140 -80 140 {}
 T {PDN} -75 134 0 0 0.2 0.2 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=IBN dir=inout}
+B 5 -102.5 157.5 -97.5 162.5 {name=BOOST_N dir=in}
 L 7 -100 160 -80 160 {}
-T {IBN} -75 154 0 0 0.2 0.2 {}
+T {BOOST_N} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=IBN dir=inout}
+L 7 -100 180 -80 180 {}
+T {IBN} -75 174 0 0 0.2 0.2 {}
 T {@symname} -75 -50 0 0 0.3 0.3 {}
 T {@name} -75 -35 0 0 0.2 0.2 {}
-T {==== loopgm.sym   balance loop transconductor ====} -75 185 0 0 0.15 0.15 {}
+T {==== loopgm.sym   balance loop transconductor ====} -75 205 0 0 0.15 0.15 {}
