@@ -23,9 +23,14 @@ let residual_uv = 1e6 * (v(inp) - v(inn))
 let loopgm_input_mv = 1e3 * (v(xdut.outp) - v(xdut.outn))
 let preamp_tail_v = v(vdd) - v(xdut.xcore.xpre.tail)
 let preamp_pair_sd_v = v(xdut.xcore.xpre.tail) - max(v(xdut.outp), v(xdut.outn))
+let gainamp_tail_v = v(vdd) - v(xdut.xgain.xamp.tail)
+let gainamp_pair_sd_v = v(xdut.xgain.xamp.tail) - max(v(xdut.xgain.xamp.first_stage), v(xdut.xgain.xamp.mirror))
+let loopgm_tail_v = v(vdd) - v(xdut.xloop.tail)
+let loopgm_pair_sd_v = v(xdut.xloop.tail) - max(v(xdut.xloop.fold_a), v(xdut.xloop.fold_b))
 let gate_a_v = v(xdut.ga)
 let gate_b_v = v(xdut.gb)
-print residual_uv loopgm_input_mv preamp_tail_v preamp_pair_sd_v gate_a_v gate_b_v
+print residual_uv loopgm_input_mv gate_a_v gate_b_v
+print preamp_tail_v preamp_pair_sd_v gainamp_tail_v gainamp_pair_sd_v loopgm_tail_v loopgm_pair_sd_v
 ac lin 1 22k 22k
 let gain_db = vdb(vout) - db(v(inp) - v(inn))
 print gain_db

@@ -61,6 +61,7 @@ gatecm = dict(
          'The pull-down is released while the gate side sum exceeds M17. In normal operation that sum is M10 plus the CMC diode (40 nA),',
          'so the pull-down trips about 20 mV above VG_CM. M17 must stay less than the CMC diode current above M10, or the pull-down never releases.',
          'BOOST_N is a slow ramp, not a logic level. It starts at VSS, charges only once the pull-down has released, and nothing discharges it.',
+         'Once BOOST_N passes a threshold M23 holds PDN low for good, so a gate mean that settles near the trip point cannot restart the pull-down.',
          'C1 sets the boost to end 2 to 4 ms after release. Larger puts the fade late at ss, -20 C, 1.98 V, and smaller ends the boost before the loop settles.'],
   ports=[('iopin','VDD'),('iopin','VSS'),('ipin','GA'),('ipin','GB'),('ipin','VG_CM'),('opin','CMC'),('opin','PDN'),('opin','BOOST_N'),('iopin','IBN')],
   groups=[
@@ -98,6 +99,7 @@ gatecm = dict(
       d('M21', P, 1, 20, 1, 'charge', 'IBN', 'VDD', 'VDD', 'W 1, L 80 as four in series, about 1.4 nA', 4, 'charge_stack', 'series element, L 80 in all'),
       d('M22', P, 0.42, 1, 1, 'BOOST_N', 'start', 'charge', 'VDD', 'switch, charges only after pull-down release'),
       c('C1', 35, 35, 'BOOST_N', 'VSS', '2.5 pF, starts empty so boost is on at power-up'),
+      d('M23', N, 1, 1, 1, 'PDN', 'BOOST_N', 'VSS', 'VSS', 'locks the pull-down off once the timer has started'),
     ]),
   ])
 P = dict(loopgm=loopgm, gatecm=gatecm)
