@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l16 lab=tail}
 T {matched to MINP, common centroid in layout} 640 240 0 0 0.2 0.2 {}
 T {loads} 160 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RLN
-W=1
-L=85
+W=2
+L=170
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -103,12 +103,12 @@ C {devices/lab_pin.sym} 200 430 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l19 lab=VSS}
 T {28 kohm: I*RL 0.55 V at 27 C, so the drains stay saturated at ff, 85 C, 1.62 V with res high} 240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RLP
-W=1
-L=85
+W=2
+L=170
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l20 lab=OUTP}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 lab=VSS}
-T {matched to RLN; 1 um wide for matching} 640 440 0 0 0.2 0.2 {}
+T {matched to RLN; 340 um2 keeps the load mismatch under the pair offset} 640 440 0 0 0.2 0.2 {}
