@@ -44,7 +44,8 @@ foreach setting 0 0.01 -0.01
   reset
   op
   let gate_spread_mv = 1e3 * (v(xdut.ga) - v(xdut.gb))
-  print gate_spread_mv
+  let residual_uv = 1e6 * (v(inp) - v(inn))
+  print gate_spread_mv residual_uv
 
   alter @v.xdut.vprobe_g[acmag] = 1
   ac dec 20 1 1g
