@@ -28,16 +28,16 @@ let p_vbr = v(vbr_pin) * i(vsense_b)
 let p_ibias = v(ibias) * 10u
 let p_balance = (v(vbr_pin) - v(bra)) * i(vsense_a) + (v(vbr_pin) - v(brb)) * i(vsense_c)
 let p_bridge = v(bra) * i(vsense_a) + v(brb) * i(vsense_c)
-meas tran vdd_mw avg p_vdd from=10m to=12m
-meas tran vbr_mw avg p_vbr from=10m to=12m
-meas tran ibias_mw avg p_ibias from=10m to=12m
-meas tran balance_mw avg p_balance from=10m to=12m
-meas tran bridge_mw avg p_bridge from=10m to=12m
+meas tran vdd_w avg p_vdd from=10m to=12m
+meas tran vbr_w avg p_vbr from=10m to=12m
+meas tran ibias_w avg p_ibias from=10m to=12m
+meas tran balance_w avg p_balance from=10m to=12m
+meas tran bridge_w avg p_bridge from=10m to=12m
 * Everything drawn from VBR but the gauges' own power is the channel's
 * (balancing pair and the VG_CM replica).
-let power_mw = 1e3 * (vdd_mw + ibias_mw + vbr_mw - bridge_mw)
-let balance_pair_mw = 1e3 * balance_mw
-let bridge_power_mw = 1e3 * bridge_mw
+let power_mw = 1e3 * (vdd_w + ibias_w + vbr_w - bridge_w)
+let balance_pair_mw = 1e3 * balance_w
+let bridge_power_mw = 1e3 * bridge_w
 print power_mw balance_pair_mw bridge_power_mw
 .endc
 .end

@@ -28,6 +28,15 @@ better. The loads were cut from 33 to 28 kohm (I*RL 0.55 V at 27 C), which
 gave -68 dBc at the crossing, and the gain stage ratio went from 20.5 to
 23.5 to keep the gain centred.
 
+1.3 Load mismatch as large as the pair's
+----------------------------------------
+
+The psr row's worst sample was -64.4 dB against -64 dB, with a residual
+sigma of 237 uV. The 1 x 85 um poly loads have a sheet mismatch of
+0.0206/sqrt(WL), 0.22% each, which refers to the input as about 0.15 mV,
+as much as the input pair. Loads of 2 x 170 um (four times the area, the
+same value) cut the residual sigma to 185 uV and gave -66.1 dB.
+
 2. Gain stage
 =============
 
@@ -87,6 +96,37 @@ The first start-up detector released the pull-down 108 mV above VG_CM,
 and the 2.5 nA sinks then had to finish the descent against about 14 pF of
 fold-mirror gate capacitance. The detector now compares the gate-side sum
 with a fixed 35 nA plus 2 nA and trips about 20 mV above VG_CM.
+
+3.4 Start-up too slow once the preamp gain fell
+-----------------------------------------------
+
+With the loads cut (1.2), the loop crossed over at 97 Hz at slow_cold, and
+start-up at +0.5% took 11.0 ms. Raising the crossover was not possible,
+because fast_hot sits at 166 Hz against 200 Hz. loopgm's tail is now
+raised fourfold at start-up by a timer in gatecm (a 1.4 nA source
+charging 2.5 pF once the pull-down releases), and start-up takes at most
+5.1 ms at the corners.
+
+3.5 Boost turn-off disturbing the gate common mode
+--------------------------------------------------
+
+Boosting the tail alone moved the gate common mode 13 mV, which jumped
+back at turn-off and kicked the output by 40 mV. A hard turn-off also
+dipped it, because the fold mirrors lag the tail by tens of microseconds.
+The boost now adds matching source current to each gate, all three
+boost devices hang from one switch that fades out as the timer ramps, and
+every boost finger is 1.5 um wide so that all fall in one model bin (with
+unequal widths the common mode stepped 12 mV).
+
+3.6 Pull-down restarting near its trip point
+--------------------------------------------
+
+At ss, -20 C, 1.98 V one mismatch sample never settled. Its gate mean
+rested about 25 mV above VG_CM, at the pull-down's trip point, so the
+pull-down kept re-engaging. An NMOS on PDN, driven by the boost timer,
+now holds the pull-down off for good once the timer has started. 480
+start-up runs with mismatch (30 samples, +-1%, both ramps, at tt,
+slow_cold, fast_hot and ss, -20 C, 1.98 V) then settled within 8.8 ms.
 
 4. Bias
 =======

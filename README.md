@@ -54,12 +54,40 @@ The channel's ports are listed below. The gauges belong to the testbench.
 
 ## 3. Results at the typical corner
 
-The table gives the channel's figures at tt (1.8 V, 27 C). Every figure is
-from the schematic with estimated wire loads, made by
-`signoff sim signoff/huab.toml BENCH --corner tt` on the bench named.
-Rows over corners and mismatch are judged by `make test`.
+The table gives the channel's figures at tt (1.8 V, 27 C), from the
+schematic with estimated wire loads. No layout has been drawn yet, so no
+figure comes from an extracted netlist. The figures below come from one run,
+`signoff sim signoff/huab.toml gain thd noise psr loop stability startup
+power function bias_start --corner tt --samples 0 --at
+imbalance=-0.01,0.01`, on the schematic without mismatch. Where the two
+imbalance signs differ, the worse is given. The psr row's worst mismatch
+sample comes from `make test` (`signoff run`, 30 samples at each corner
+and sign).
 
-RESULTS_TABLE
+| Figure | Bench | Limit | tt, schematic |
+|--------|-------|-------|---------------|
+| Gain at 22 kHz | gain | 44 to 48 dB | 46.13 dB |
+| THD at 2 mV peak | thd | at most -60 dBc | -82.1 dBc |
+| Input-referred noise, 21.5 to 22.5 kHz | noise | at most 20 nV/rtHz | 11.4 nV/rtHz |
+| Dynamic range in 1 kHz | noise | at least 70 dB (stretch) | 71.9 dB |
+| Supply rejection, +-1%, no mismatch | psr | at most -64 dB | -76.7 dB |
+| Supply rejection, VDD alone | psr | reported | -100.0 dB |
+| Supply rejection, VBR alone | psr | reported | -77.1 dB |
+| Plain bridge at 1% | psr_unbalanced | reported | -52.0 dB |
+| Balance loop crossover | loop | at most 200 Hz | 135 Hz |
+| Balance loop phase margin | loop | at least 60 deg | 87.7 deg |
+| Balance loop gain at 0.1 Hz (T0) | loop | at least 40 dB (plan) | 46.3 dB |
+| Least margin, gain stage and gate common-mode loops | stability | at least 60 deg | 69.8 deg |
+| Start-up, 10 us and 1 ms ramps | startup | at most 10 ms | 5.09 ms |
+| Bias core settled, 1 ms ramp | bias_start | at most 1000 us | 565 us |
+| Power without the bridge, 1.8 V | power | at most 0.5 mW | 0.277 mW |
+| Bridge power, apart | power | reported | 3.21 mW |
+| Whole channel, carrier gain after balancing | function | 44 to 48 dB | 46.13 dB |
+
+Every locked row of the specification except the model's is met at tt,
+slow_cold and fast_hot on the schematic. The rows at every corner, with
+mismatch, are printed by `make test`. doc/design_review.rst gives the
+figures at the crossings of the supply, temperature and passive ranges.
 
 ## 4. Use
 
