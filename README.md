@@ -61,8 +61,8 @@ figure comes from an extracted netlist. The figures below come from one run,
 power function bias_start --corner tt --samples 0 --at
 imbalance=-0.01,0.01`, on the schematic without mismatch. Where the two
 imbalance signs differ, the worse is given. The psr row's worst mismatch
-sample comes from `make test` (`signoff run`, 30 samples at each corner
-and sign).
+sample comes from `signoff sim signoff/huab.toml psr` (30 samples at each
+corner and sign, as in `make test`).
 
 | Figure | Bench | Limit | tt, schematic |
 |--------|-------|-------|---------------|
@@ -71,6 +71,7 @@ and sign).
 | Input-referred noise, 21.5 to 22.5 kHz | noise | at most 20 nV/rtHz | 11.4 nV/rtHz |
 | Dynamic range in 1 kHz | noise | at least 70 dB (stretch) | 71.9 dB |
 | Supply rejection, +-1%, no mismatch | psr | at most -64 dB | -76.7 dB |
+| Supply rejection, worst of 30 mismatch samples (all corners) | psr | at most -64 dB | -66.1 dB at slow_cold |
 | Supply rejection, VDD alone | psr | reported | -100.0 dB |
 | Supply rejection, VBR alone | psr | reported | -77.1 dB |
 | Plain bridge at 1% | psr_unbalanced | reported | -52.0 dB |
