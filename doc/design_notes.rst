@@ -105,7 +105,7 @@ start-up at +0.5% took 11.0 ms. Raising the crossover was not possible,
 because fast_hot sits at 166 Hz against 200 Hz. loopgm's tail is now
 raised fourfold at start-up by a timer in gatecm (a 1.4 nA source
 charging 2.5 pF once the pull-down releases), and start-up takes at most
-5.1 ms at the corners.
+5.2 ms at the corners.
 
 3.5 Boost turn-off disturbing the gate common mode
 --------------------------------------------------

@@ -141,7 +141,8 @@ cause and the case kept as a row of the project's own configuration
        2.5 pF timer in gatecm that fades the boost out once the gate
        pull-down has released. The timer also locks the pull-down off.
      - Row startup_part_imbalance (0, +-0.3%, +-0.5%, both ramps).
-     - Fixed: at most 5.1 ms at the corners and 7.0 ms at the crossings;
+     - Fixed: at most 5.2 ms at the corners (3.9 ms at part imbalance)
+       and 7.0 ms at the crossings;
        30 mismatch samples at four corners, +-1%, both ramps, all within
        8.8 ms.
    * - 2
@@ -186,8 +187,9 @@ cause and the case kept as a row of the project's own configuration
        1.62 V (0.21 to 1.45 V at slow_cold, block runs); THD is also run
        over 30 mismatch samples.
      - Row thd_mismatch.
-     - Fixed: worst -77.1 dBc at the corners; -62.1 dBc at ff, 85 C,
-       1.62 V (crossing, outside CI).
+     - Fixed: worst -68.8 dBc at the corners (fast_hot); -62.1 dBc at
+       ff, 85 C, 1.62 V (crossing, outside CI), where the margin is
+       smallest.
 
 3. Not yet run
 ==============
