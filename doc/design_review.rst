@@ -194,8 +194,10 @@ cause and the case kept as a row of the project's own configuration
 3. Not yet run
 ==============
 
-The following have not been run: any extracted layout (none is drawn),
-the behavioural model and its comparison, the noise budget, THD and psr
-with mismatch at the crossings beyond those listed above, and the
-crossing runs on the final circuit for the THD and start-up mismatch
-spreads at more than the four corners named.
+No extracted layout has been simulated, since none is drawn. The
+behavioural model, its comparison with the transistors and the noise
+budget are not built. At the crossings, psr was run without mismatch and
+THD with 30 samples; start-up was run with 30 samples at tt, slow_cold,
+fast_hot and ss, -20 C, 1.98 V only. The crossings were run once with
+`make crossings` and the psr and start-up commands named in this table,
+outside CI.

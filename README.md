@@ -90,6 +90,11 @@ slow_cold and fast_hot on the schematic. The rows at every corner, with
 mismatch, are printed by `make test`. doc/design_review.rst gives the
 figures at the crossings of the supply, temperature and passive ranges.
 
+The function bench at tt, as plotted by `make sim`, shows the start-up,
+the boosted loop settling by about 3 ms and the balanced carrier after.
+
+![Function bench at tt](doc/function_tt.png)
+
 ## 4. Use
 
 Two commands do everything on a fresh machine with the tools below.
