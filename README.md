@@ -28,7 +28,7 @@ sections 3 and 4.
                 INP, INN ──> preamp ──OUTP/OUTN──> gainfb + gainamp ──> VOUT (2 pF ADC)
                                           │                    VCM
                                           └──> loopgm ──> GA, GB
-                                                 ^ CMC, PDN
+                                                 ^ CMC, PDN, BOOST_N
                                                gatecm (gate mean at VG_CM)
 ```
 
@@ -97,7 +97,8 @@ the boosted loop settling by about 3 ms and the balanced carrier after.
 
 ## 4. Use
 
-Two commands do everything on a fresh machine with the tools below.
+Both commands start with tools/setup.sh, which installs any missing
+Debian package, so they also serve on a fresh machine.
 
 | Command | What it does |
 |---------|--------------|
@@ -112,8 +113,9 @@ The project needs `signoff`, the sign-off command installed on the
 machine, and the SKY130 PDK under $PDK_ROOT. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Parts
 and figures not yet met are listed in signoff/pending, which CI prints.
-.ci/run installs the other tools from Debian where they are missing:
-ngspice, xschem, Tcl with tcllib, GNU make, patch and gnuplot.
+tools/setup.sh installs the other tools from Debian where they are
+missing: ngspice, xschem, Tcl with tcllib, GNU make, patch, Python 3 and
+gnuplot. .ci/run runs `make test` and prints signoff/pending.
 
 ## 5. Sources
 
