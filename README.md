@@ -121,10 +121,12 @@ gnuplot. .ci/run runs `make test` and prints signoff/pending.
 
 | Path | Contents |
 |------|----------|
-| xschem/ | Leaf cells: balpair, preamp (drawn by hand), gainamp, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
+| xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
 | spice/ | Hand-written levels: huab_core, gainstage, huab, and the estimated wire loads |
 | benches/ | ngspice testbenches and the shared bridge model |
 | tcl/ | Measurements used by the benches (Fourier, settling, loop margins) and the plot |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
+| sweeps/ | Configuration of the crossing runs, outside CI |
+| tools/ | Set-up of the Debian tools |
 | doc/ | Design review, design notes and plots |
