@@ -69,6 +69,14 @@ The linear range was 0.41 to 1.36 V at ff, 85 C, 1.62 V, because the
 driver's Vdsat was 0.26 V. A wider self-cascode unit, a 14/4 driver and
 L 2 input devices gave 0.30 to 1.41 V.
 
+2.5 Resistor bodies on a hidden ground
+--------------------------------------
+
+The first gainfb tied its 39 poly bodies to GND, a global node, because the
+cell had no ground pin. That joins the bodies to ground only by name, which
+a layout check of the cell would not see. gainfb now has a VSS port, and the
+bodies sit on it.
+
 3. Balance loop transconductor and gate common mode
 ===================================================
 
