@@ -10,5 +10,6 @@ xgain  VDD VSS OUTP OUTN VCM VOUT iga                     gainstage
 xloop  VDD VSS OUTP OUTN GA GB cmc pdn boost_n ilgm       loopgm
 xcm    VDD VSS GA GB vg_cm cmc pdn boost_n igcm           gatecm
 xbias  VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias
-xwire  VSS VOUT VCM cmc pdn ipre iga ilgm igcm vg_cm      top_wires
+xcwire VSS VBR INP INN BRA BRB GA GB OUTP OUTN            core_wires
+xwire  VSS VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
 .ends huab

@@ -1,10 +1,7 @@
 * ============================================================================
 * huab_core.spice: preamplifier and balancing pair, the drawn core
 * ============================================================================
-.include core_wires.spice
-
 .subckt huab_core VDD VBR VSS INP INN BRA BRB GA GB OUTP OUTN IBN
 xpre   VDD VSS INP INN OUTP OUTN IBN         preamp
 xbal   VBR GA GB BRA BRB                     balpair
-xwire  VSS VBR INP INN BRA BRB GA GB OUTP OUTN core_wires
 .ends huab_core

@@ -3,14 +3,15 @@
 * ============================================================================
 * Floor-plan estimates of the nets joining the leaf cells.
 
-.subckt top_wires VSS VOUT VCM CMC PDN IPRE IGA ILGM IGCM VG_CM
-c_vout  VOUT  VSS  150f
-c_vcm   VCM   VSS  150f
-c_cmc   CMC   VSS  30f
-c_pdn   PDN   VSS  30f
-c_ipre  IPRE  VSS  80f
-c_iga   IGA   VSS  80f
-c_ilgm  ILGM  VSS  80f
-c_igcm  IGCM  VSS  80f
-c_vgcm  VG_CM VSS  50f
+.subckt top_wires VSS VOUT VCM CMC PDN BOOST_N IPRE IGA ILGM IGCM VG_CM
+c_vout   VOUT     VSS  150f
+c_vcm    VCM      VSS  150f
+c_cmc    CMC      VSS  30f
+c_pdn    PDN      VSS  30f
+c_boost  BOOST_N  VSS  30f
+c_ipre   IPRE     VSS  80f
+c_iga    IGA      VSS  80f
+c_ilgm   ILGM     VSS  80f
+c_igcm   IGCM     VSS  80f
+c_vgcm   VG_CM    VSS  50f
 .ends top_wires
