@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l7 lab=VBR}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l8 lab=VBR}
 T {matched to MPA, interdigitated in layout} 240 240 0 0 0.2 0.2 {}
 T {gate holding capacitors} 560 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA[15:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=GA}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=VBR}
-T {20 pF: holds Vgs at the carrier, integrates the loop current to a crossover near 160 Hz} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
+T {16 units of 25 x 25 um, 20.2 pF: holds Vgs at the carrier and sets the loop crossover; units stay under the generator's 30 um clamp} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB[15:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l11 lab=GB}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l12 lab=VBR}
 T {matched to CA} 640 240 0 0 0.2 0.2 {}
