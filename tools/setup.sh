@@ -6,7 +6,8 @@ set -euo pipefail
 
 declare -A packages=(
     [make]=make [patch]=patch [tclsh]=tcl [ngspice]=ngspice [xschem]=xschem
-    [gnuplot]=gnuplot-nox [python3]=python3
+    [gnuplot]=gnuplot-nox [python3]=python3 [netgen]=netgen-lvs
+    [klayout]=klayout
 )
 missing=()
 for tool in "${!packages[@]}"; do
@@ -24,8 +25,10 @@ if ((${#missing[@]})); then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-# Neither the sign-off command nor the process kit comes from a registry.
+# Neither the sign-off command, Magic nor the process kit comes from a
+# registry. Debian 13 has no Magic package.
 command -v signoff >/dev/null || { echo "setup.sh: signoff is not installed" >&2; exit 1; }
+command -v magic >/dev/null || { echo "setup.sh: magic is not installed" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] \
     || { echo "setup.sh: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
