@@ -11,8 +11,17 @@ ibias    0      ibias  dc 10u
 rbias    ibias  0      10meg
 cbias    ibias  0      1p
 
-* channel, bridge and ADC load
-xdut     vdd vbr 0 ibias bra brb inp inn vout vcm  huab
+* Channel blocks placed in the deck itself, as in huab, so that the
+* probes below reach inside the drawn core.
+xcore    vdd vbr 0 inp inn bra brb ga gb outp outn ipre     huab_core
+xgain    vdd 0 outp outn vcm vout iga                       gainstage
+xloop    vdd 0 outp outn ga gb cmc pdn boost_n ilgm         loopgm
+xcm      vdd 0 ga gb vg_cm cmc pdn boost_n igcm             gatecm
+xbias    vdd vbr 0 ibias ipre iga ilgm igcm ispare vg_cm vcm bias
+xcwire   0 vbr inp inn bra brb ga gb outp outn              core_wires
+xwire    0 vout vcm cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+
+* bridge and ADC load
 xbridge  bra brb inp inn 0  bridge imbalance={imbalance} vac=1
 cadc     vout   0      2p
 
@@ -20,15 +29,15 @@ cadc     vout   0      2p
 set num_threads=1
 op
 let residual_uv = 1e6 * (v(inp) - v(inn))
-let loopgm_input_mv = 1e3 * (v(xdut.outp) - v(xdut.outn))
-let preamp_tail_v = v(vdd) - v(xdut.xcore.xpre.tail)
-let preamp_pair_sd_v = v(xdut.xcore.xpre.tail) - max(v(xdut.outp), v(xdut.outn))
-let gainamp_tail_v = v(vdd) - v(xdut.xgain.xamp.tail)
-let gainamp_pair_sd_v = v(xdut.xgain.xamp.tail) - max(v(xdut.xgain.xamp.first_stage), v(xdut.xgain.xamp.mirror))
-let loopgm_tail_v = v(vdd) - v(xdut.xloop.tail)
-let loopgm_pair_sd_v = v(xdut.xloop.tail) - max(v(xdut.xloop.fold_a), v(xdut.xloop.fold_b))
-let gate_a_v = v(xdut.ga)
-let gate_b_v = v(xdut.gb)
+let loopgm_input_mv = 1e3 * (v(outp) - v(outn))
+let preamp_tail_v = v(vdd) - v(xcore.xpre.tail)
+let preamp_pair_sd_v = v(xcore.xpre.tail) - max(v(outp), v(outn))
+let gainamp_tail_v = v(vdd) - v(xgain.xamp.tail)
+let gainamp_pair_sd_v = v(xgain.xamp.tail) - max(v(xgain.xamp.first_stage), v(xgain.xamp.mirror))
+let loopgm_tail_v = v(vdd) - v(xloop.tail)
+let loopgm_pair_sd_v = v(xloop.tail) - max(v(xloop.fold_a), v(xloop.fold_b))
+let gate_a_v = v(ga)
+let gate_b_v = v(gb)
 print residual_uv loopgm_input_mv gate_a_v gate_b_v
 print preamp_tail_v preamp_pair_sd_v gainamp_tail_v gainamp_pair_sd_v loopgm_tail_v loopgm_pair_sd_v
 ac lin 1 22k 22k

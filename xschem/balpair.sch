@@ -12,10 +12,10 @@ C {devices/ipin.sym} 0 -120 0 0 {name=p3 lab=GB}
 C {devices/iopin.sym} 0 -90 0 0 {name=p4 lab=BRA}
 C {devices/iopin.sym} 0 -60 0 0 {name=p5 lab=BRB}
 T {triode pair} 160 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPA[14:0]
 L=0.15
-W=1500
-nf=100
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,11 +30,11 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l1 lab=BRA}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GA}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l3 lab=VBR}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VBR}
-T {W/L 10000 at minimum L: Rds 5 to 15 ohm for +-1% with gates 0.34 to 0.55 V at slow_cold; Vds/Vov small for the triode residual} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPB
+T {15 units of 100/0.15 (two 50 um fingers about one source): W/L 10000 at minimum L for Rds of 5 to 15 ohm at +-1% with gates 0.34 to 0.55 V at slow_cold, so Vds/Vov stays small for the triode residual} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPB[14:0]
 L=0.15
-W=1500
-nf=100
+W=100
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 220 230 0 0 {name=l5 lab=BRB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l6 lab=GB}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l7 lab=VBR}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l8 lab=VBR}
-T {matched to MPA, interdigitated in layout} 240 240 0 0 0.2 0.2 {}
+T {matched to MPA, units interdigitated A B A B in layout} 240 240 0 0 0.2 0.2 {}
 T {gate holding capacitors} 560 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA[15:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=GA}
