@@ -3,7 +3,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the channel, with its cause
-and the fix. Figures are from the schematic.
+and the fix. Figures in sections 1 to 5 are from the schematic, and those
+in section 6 from the extracted core where they say so.
 
 1. Preamplifier
 ===============
@@ -211,3 +212,91 @@ runs are named with their plot (ac1.gain_db).
 xschem wrote the netlist but exited with code 10 when a symbol's pin
 directions differed from the schematic's ipin and opin. The build treats
 that as an error, and every symbol now matches its schematic.
+
+6. Core layout
+==============
+
+6.1 Fingers too far from a tap
+------------------------------
+
+Magic's full rules include the latch-up rule that keeps p-diffusion within
+15 um of an n-tap. Input pair cells of 20 fingers of 62.5 um left finger
+centres 23 um from a tap. The pair is now 8 cells of nine 69.5 um fingers
+per device, each cell in its own tap ring, two cells to each common-centroid
+position, and the balancing pair has an n-tap column at its centre. The
+generator also warns on ten fingers at L 2 um, which the script treats as
+an error, hence nine.
+
+6.2 Via on a MIM top plate
+--------------------------
+
+Magic refuses via4 over the MIM contact ("Can't overlap those layers").
+The top plates leave past each unit's edge on metal4 and join on metal4
+bars in the gaps between rows.
+
+6.3 Script errors returned success
+----------------------------------
+
+Magic's script loader returns 0 after a Tcl error, so a broken drawing
+still passed `make layout`. The drawing runs inside `catch` and the script
+exits 1 on any error or any generator message on stderr. A unit of 35 um
+now stops the build with the generator's clamp message.
+
+6.4 Gate capacitance to the substrate
+-------------------------------------
+
+The first drawing had 38 fF from GA to VSS, since the gate buses ran over
+bare substrate and the metal5 hops fringed to it through the metal3 sheet.
+An n-well on VBR under the buses and spines, and metal4 for the rows,
+brought it to 8.4 fF. GA to GB was 15.5 fF from stacked buses and crossing
+stubs. The nearer bus moved to metal3 over a metal2 VBR shield with holes,
+which gave 3.2 fF. The first shield had been cut into floating pieces, and
+is now one ladder.
+
+6.5 Port on a separate piece
+----------------------------
+
+The BRA exit passes under the GA spine. Its metal3 part was first left
+without vias to the bar, so the BRA label sat on a separate node and LVS
+failed. Via2 cuts now join it.
+
+6.6 Guard ring corners
+----------------------
+
+The VSS ring's sides stopped short of the corners and gave diff/tap
+spacing errors. Each side now runs through the corners.
+
+6.7 Load resistor model name
+----------------------------
+
+Magic extracts the 2.85 um strips as res_high_po_2p85, so the schematic
+uses that device. Eight segments of 29.25 um keep the tt load at
+27.2 kohm with their heads.
+
+6.8 Probes inside the drawn core
+--------------------------------
+
+The gain bench probed v(xdut.xcore.xpre.tail), which the extracted core
+does not have, since sign-off maps inner nets only where the drawn cell is
+placed in the deck itself. The gain bench now places the blocks directly,
+as the loop and stability benches do, and probes v(xcore.xpre.tail).
+
+6.9 Fixture cells without a layout
+----------------------------------
+
+The first core_noise bench used the whole channel around the core.
+Sign-off then judged the row on the schematics of the other blocks, which
+have no layout, and failed it. The bench now holds the core alone with a
+bench tail current, the gain stage's two input resistors, a VG_CM replica
+diode and a gate servo that rolls off below 0.1 Hz.
+
+6.10 Planted layout fault that moved nothing
+--------------------------------------------
+
+The first planted slip ran GB on metal3 along the upper input row's tail
+bar, about 100 fF. It moved the psr figure by only 1.3 to 1.9 dB, because
+the tail and inputs carry part of the ripple and the 20.2 pF holding
+capacitor divides the rest. Metal over the VSS ring or bare substrate gives
+only 0.1 to 0.25 fF per um. The planted slip is now an n-well shield under
+a GB riser whose taps are tied to GB instead of VBR, which adds 0.21 pF to
+VSS and fails psr_balanced by 2.8 to 4.1 dB at +1%.
