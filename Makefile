@@ -80,7 +80,7 @@ CROSSINGS := ss_cold_high_supply_low_rc ss_cold_high_supply ss_cold_low_rc ss_ho
 
 crossings: netlist layout
 	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability startup power function bias_start \
-	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) -j 3
+	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

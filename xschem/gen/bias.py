@@ -126,7 +126,9 @@ explain("VOUT then keeps its top 0.25 V clear at 1.62 V, where the gain stage ou
 sec("VG_CM replica")
 res("R5", "VBR", "replica_in", "0.69", p("lrr", "440"), "about 9 uA from VBR")
 mos(NL, "MN24", "replica_in", "replica_gate", "VSS", "VSS", "40", "2", "4", "input held near 0.2 V")
-mos(NL, "MN25", "VG_CM", "replica_gate", "VSS", "VSS", "40", "2", "4", "copy of MN24")
+for index in range(4):
+    mos(NL, "MN25_%d" % (index + 1), "VG_CM", "replica_gate", "VSS", "VSS", "40", "2", "4",
+        "copy of MN24, one of four" if index == 0 else "copy of MN24")
 mos(N, "MN26", "replica_gate", "replica_bias", "replica_in", "VSS", p("wcg", "2"), "2", "1", "common gate, senses replica_in")
 mos(PL, "MP13", "replica_gate", "core_pgate", "VDD", "VDD", fmt(2 * WPU), LPU, "2", "two core units")
 mos(PL, "MP14", "replica_bias", "core_pgate", "VDD", "VDD", fmt(2 * WPU), LPU, "2", "two core units")
@@ -134,7 +136,11 @@ res("R6", "replica_bias", "replica_level", "0.69", p("lrl", "450"), "sets replic
 mos(N, "MN27", "replica_level", "replica_level", "VSS", "VSS", p("wcg", "2"), "2", "1", "matches MN26")
 explain("MN26 holds replica_in near the drop across R6 (0.19 to 0.26 V), so the replica")
 explain("current follows VBR instead of the threshold of MN24.")
-mos(PS, "MP12", "VG_CM", "VG_CM", "VBR", "VBR", p("wr", "0.5"), "0.15", "1", "balancing pair L, narrow for Vsg")
+explain("MP12_1 to MP12_4 carry four times the replica current through MN25_1 to MN25_4. A single")
+explain("0.5/0.15 unit gave VG_CM a 20 mV sigma, which moved the loop crossover 13 to 15% per sigma.")
+for index in range(4):
+    mos(PS, "MP12_%d" % (index + 1), "VG_CM", "VG_CM", "VBR", "VBR", p("wr", "0.5"), "0.15", "1",
+        "balancing pair L, narrow for Vsg" if index == 0 else "unit, four against mismatch")
 
 TITLE = "bias.sch  Channel bias currents and references"
 
