@@ -135,7 +135,10 @@ rested about 25 mV above VG_CM, at the pull-down's trip point, so the
 pull-down kept re-engaging. An NMOS on PDN, driven by the boost timer,
 now holds the pull-down off for good once the timer has started. 480
 start-up runs with mismatch (30 samples, +-1%, both ramps, at tt,
-slow_cold, fast_hot and ss, -20 C, 1.98 V) then settled within 8.8 ms.
+slow_cold, fast_hot and ss, -20 C, 1.98 V) then settled within 8.8 ms. With the later gain stage and gate
+common-mode changes (7.1 and 7.4) the worst of 60 runs at ss, -20 C,
+1.98 V is 9.46 ms, inside the 10 ms row but with little margin, because
+the boost fades late at high supply.
 
 4. Bias
 =======
@@ -300,3 +303,68 @@ capacitor divides the rest. Metal over the VSS ring or bare substrate gives
 only 0.1 to 0.25 fF per um. The planted slip is now an n-well shield under
 a GB riser whose taps are tied to GB instead of VBR, which adds 0.21 pF to
 VSS and fails psr_balanced by 2.8 to 4.1 dB at +1%.
+
+7. Crossings
+============
+
+The kit names its skewed corners by NMOS first, so fs is slow NMOS and
+fast PMOS (at 27 C and W/L 10/1, fs gives 108.7 uA against 129.9 uA at tt
+for the NMOS, and 344 nA against 163 nA for the PMOS near threshold).
+
+7.1 Gain stage pair out of saturation at fs
+-------------------------------------------
+
+The gainamp pair's drains sit at the Vgs of the L 14 NMOS mirror, so with
+slow NMOS and fast PMOS the pair kept only 0.19 V of Vsd against 0.12 V of
+Vdsat. Its gds rose from 1.9 to 7.4 uS and moved over the swing, and THD
+was -57.7 dBc at fs, 85 C, 1.98 V. The mirror and the driver are now
+nfet_01v8_lvt, which leaves 0.30 V of Vsd and gives -77 dBc there.
+
+7.2 Output top at 85 C and 1.62 V
+---------------------------------
+
+VCM reached 0.97 V at fs, 85 C, and with the output offset of a mismatch
+sample the swing ran into the self-cascode load's top. The worst sample
+gave -53.7 dBc. Self-cascode fingers of 12 and 48 um and a shorter R4
+(VCM 0.83 to 0.92 V) moved the worst sample to -58.2 dBc, where the
+preamplifier then limits (7.3).
+
+7.3 Preamplifier second harmonic from the one-sided load
+--------------------------------------------------------
+
+Only OUTN sees gainfb's input resistor into a virtual ground, so the
+preamplifier outputs carry a common-mode swing at the carrier. At fs,
+85 C, 1.62 V the pair has 0.23 V of Vsd and this gives -64.8 dBc of H2. A
+probe copy with the same load mirrored onto OUTP gave -94.9 dBc. Doubling
+gainfb's input resistors cost 48 degrees of gain loop margin and brought
+the noise to 13.4 nV/rtHz, so it was not taken. This case is still open
+(signoff/pending).
+
+7.4 Gate common-mode loop margin at sf, -20 C
+---------------------------------------------
+
+The 5 nA CMC diode drove about 13 pF of L 80 gates, which put its pole
+near twice the crossover, and the margin was 63.4 degrees at sf, -20 C,
+1.62 V. A CMC diode of four loopgm source units, with the gate side sum
+copied twice into CMC, gives 75.1 degrees at the same crossover. Four
+units with a single copy halved the crossover, and the boost turn-off
+kick then held start-up at slow_cold to 9.0 ms.
+
+7.5 VG_CM replica mismatch
+--------------------------
+
+A single 0.5/0.15 replica unit gave VG_CM a 20 mV sigma, which moved the
+loop crossover 13 to 15% per sigma. One sample took 10.09 ms to start up
+at slow_cold with a 1 ms ramp, and at ff, -20 C, 1.98 V the crossover
+spread 145 to 257 Hz over 30 samples. Four units at four times the current
+bring these to 7.98 ms and 153 to 218 Hz, at 54 uW more from VBR. The
+crossover spread is still open (signoff/pending), since the replica is a
+saturated device whose threshold runs 0.10 to 0.24 V off the triode pair.
+
+7.6 Sample numbers between netlists
+-----------------------------------
+
+Mismatch draws follow instance order, so adding a device to one cell
+reshuffles the draws of every cell after it. A sample number in two
+versions of the netlist is not the same die, so versions are compared by
+their spread and worst case.

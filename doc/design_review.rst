@@ -6,9 +6,10 @@ The plan of the channel was reviewed before design by reviewers who saw
 only the specification and the plan. Each finding below gives the failing
 case, its severity, the fix taken, the test or run that covers it and its
 state in this version. A second set of cases, found later by reading the
-plan, follows in section 2. All figures are from the schematic, with
-estimated wire loads. No layout has been drawn, so no figure here comes
-from an extracted netlist.
+plan, follows in section 2, the review of the core layout plan in section
+3 and that of the first channel in section 4. Figures in sections 1 and 2
+are from the schematic with estimated wire loads, as first run. Section 5
+gives the crossings.
 
 1. Findings on the plan
 =======================
@@ -191,13 +192,395 @@ cause and the case kept as a row of the project's own configuration
        ff, 85 C, 1.62 V (crossing, outside CI), where the margin is
        smallest.
 
-3. Not yet run
+3. Review of the core layout plan
+=================================
+
+The plan for the drawn core (preamplifier, balancing pair and gate
+capacitors) was reviewed before drawing. The table lists its five findings.
+Figures marked extracted come from the drawn core, extracted with
+capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Magic's MIM generator clamps width and length to 30 um, so one
+       95 x 95 um capacitor comes out near 1.8 pF and the crossover rises
+       tenfold.
+     - Fatal
+     - Each gate capacitor is 16 units of 25 x 25 um (20.2 pF), held in
+       balpair.sch as an instance array. The layout script exits 1 on any
+       generator message.
+     - LVS of huab_core; loop rows extracted.
+     - Met. LVS merges each gate's 16 units. A 35 um unit stops
+       `make layout` with the clamp message.
+   * - 2
+     - res_high_po is drawn at five widths only, and each segment adds a
+       head resistance.
+     - Major
+     - Loads of eight 2.85 x 29.25 um segments in series (27.2 kohm at
+       tt), exactly as drawn, named res_high_po_2p85 as extracted.
+     - LVS; gain and psr rows extracted.
+     - Met. Gain 46.13 dB at tt, extracted, as on the schematic.
+   * - 3
+     - A planted layout fault that changes a device size is caught by LVS
+       and shows nothing of the design.
+     - Minor
+     - The planted fault gb_over_vss is a routing slip: an n-well shield
+       under a GB riser tapped to GB instead of VBR, 0.21 pF to VSS.
+       About 100 fF on GB to the tail and inputs (the first attempt)
+       moved psr by less than 2 dB, so the row psr_balanced (psr at most
+       -72 dB with mismatch off) was added for it.
+     - [[fault]] gb_over_vss, fails psr_balanced.
+     - Met. DRC and LVS pass on the patched copy; psr at +1% falls to
+       -68.2 dB (tt), -69.2 dB (slow_cold) and -67.9 dB (fast_hot)
+       against -77.9, -77.4 and -80.1 dB without it (extracted).
+   * - 4
+     - Source-strap resistance between a balancing device's sources and
+       its MIM and well tap turns ripple current into Vgs ripple, about
+       3.8e-5 input-referred per ohm at 1%.
+     - Major
+     - Kelvin straps from each source collector's current centroid to the
+       MIM bottom plates and the n-well, carrying no bridge current.
+     - Hand count of squares; one psr run with that resistance added.
+     - Met. R_s is 0.13 ohm per device (source stripes 0.098, via1
+       0.010, collector 0.023) against 0.25 ohm. With 0.13 ohm added to
+       each source, psr at tt without mismatch went from -76.49 to
+       -76.28 dB (schematic, outside CI).
+   * - 5
+     - One transistor per finger makes about 730 extracted devices and a
+       long CI.
+     - Major
+     - Fingers of 69.5 um (input pair), 50 um (balancing pair) and 10 um
+       (tail).
+     - Extracted device count; CI time in the README.
+     - Met. 250 extracted transistors. One extracted start-up run takes 4
+       to 7 s against 3 s on the schematic.
+
+4. Review of the first channel
+==============================
+
+The first channel was read as a designer reads it and run at crossings
+kept apart from CI, with mismatch samples on other seeds. The table lists
+its five findings. Note that the kit names a skewed corner by its NMOS
+first, so fs is slow NMOS and fast PMOS, the reverse of the wording the
+finding first used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - huab_core held its estimated wire loads (ideal capacitors), which
+       LVS refuses and a drawn core must not carry.
+     - Major
+     - The core's estimates moved to the level above (core_wires). The
+       configuration chooses them, so they are simulated with the
+       schematic core only.
+     - LVS of huab_core.
+     - Met: LVS matches.
+   * - 2
+     - Loop crossover 204.9 and 202.9 Hz at ff, -20 C, 1.98 V, RC low.
+     - Major
+     - Gate capacitors raised from 18.1 to 20.2 pF (design notes, 7.5
+       for the replica that sets the rest of the spread).
+     - Row loop_crossover_fast_cold (fast_hot at -20 C, 1.62 and
+       1.98 V); crossings table.
+     - Met: 180.9 Hz worst in the row, extracted core. At ff, -20 C,
+       1.62 V with RC high (outside CI) 197.8 Hz, schematic. With 30
+       mismatch samples at ff, -20 C, 1.98 V, RC low, 153 to 218 Hz:
+       open in signoff/pending.
+   * - 3
+     - THD -57.7 dBc at fs, 85 C, 1.98 V, and -50.6 dBc worst of 30
+       samples; -56.1 dBc worst sample at fs, -20 C, 1.62 V.
+     - Major
+     - Three attempts. First, a low-Vt mirror and driver in gainamp
+       (design notes, 7.1). Second, wider self-cascode loads and VCM
+       0.83 to 0.92 V (7.2). Third, probes of the preamplifier pair at
+       fs, 85 C, 1.62 V: its n-well on VDD gave -62.8 dBc worst of 30
+       but cut the tail headroom at slow_cold from 0.30 to 0.24 V; L 4
+       units gave -73.0 dBc nominal but 44.93 dB of gain at slow_cold.
+       Neither was taken into the core.
+     - Row thd_mismatch_low_supply (fast_hot at 1.62 V, 30 samples);
+       crossings table with 30 samples at each fs and sf corner.
+     - Met at fs, 85 C, 1.98 V (-73.4 dBc worst of 30) and fs, -20 C,
+       1.62 V (-79.9 dBc). Open at fs, 85 C, 1.62 V: -58.7 dBc worst of
+       30, in signoff/pending.
+   * - 4
+     - Least amplifier margin 61.8 degrees at sf, -20 C, 1.62 V.
+     - Minor
+     - CMC diode of four loopgm source units with the gate side sum
+       copied twice (design notes, 7.4).
+     - amplifier_stability row; crossings table.
+     - Met: 75.1 degrees at sf, -20 C, 1.98 V, the least of the 23
+       corners (schematic).
+   * - 5
+     - README and balpair stated 20 pF for 18.1 pF drawn.
+     - Minor
+     - The capacitors are now 16 units of 25 x 25 um, 20.2 pF, and every
+       document states that.
+     - loop rows.
+     - Met.
+
+5. Crossings
+============
+
+Each block's benches were run once at the crossings of the supply,
+temperature, process and passive ranges, outside CI, with `make
+crossings` (sweeps/crossings.toml) on the schematic with estimated wire
+loads. The gain, THD, noise and stability columns come from the run before
+the four-unit VG_CM replica, and the crossover, start-up, power and bias
+columns from the run after it. THD of 30 samples is at +1% imbalance;
+psr and THD at -1% were run at the fs and sf corners as well (below). The
+table gives the worst of both imbalance signs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - THD (dBc)
+     - THD, 30 samples (dBc)
+     - Noise (nV/rtHz)
+     - Crossover (Hz)
+     - Amplifier margin (deg)
+     - Start-up (ms)
+     - Power (mW)
+     - Bias (us)
+   * - ss, -20 C, 1.98 V, RC low
+     - 45.41
+     - -84.7
+     - -82.4
+     - 10.08
+     - 122.2
+     - 77.1
+     - 7.80
+     - 0.398
+     - 580
+   * - ss, -20 C, 1.98 V, RC high
+     - 45.57
+     - -84.1
+     - -81.8
+     - 11.16
+     - 91.5
+     - 79.1
+     - 7.78
+     - 0.337
+     - 522
+   * - ss, -20 C, 1.62 V, RC low
+     - 45.26
+     - -80.7
+     - -77.6
+     - 10.19
+     - 106.9
+     - 77.3
+     - 8.05
+     - 0.300
+     - 644
+   * - ss, 85 C, 1.62 V, RC high
+     - 46.72
+     - -75.5
+     - -70.3
+     - 12.48
+     - 82.4
+     - 80.9
+     - 5.72
+     - 0.279
+     - 617
+   * - ss, 85 C, 1.62 V, RC low
+     - 46.58
+     - -75.4
+     - -69.9
+     - 11.23
+     - 105.5
+     - 76.5
+     - 7.80
+     - 0.329
+     - 788
+   * - ff, 85 C, 1.62 V, RC low
+     - 46.42
+     - -71.2
+     - -67.2
+     - 11.56
+     - 139.0
+     - 77.7
+     - 4.08
+     - 0.332
+     - 701
+   * - ff, 85 C, 1.62 V, RC high
+     - 46.51
+     - -69.9
+     - -65.5
+     - 12.87
+     - 118.0
+     - 81.5
+     - 5.58
+     - 0.284
+     - 590
+   * - ff, 85 C, 1.98 V, RC high
+     - 46.79
+     - -82.1
+     - -76.2
+     - 12.70
+     - 120.6
+     - 81.4
+     - 6.68
+     - 0.367
+     - 535
+   * - ff, -20 C, 1.98 V, RC low
+     - 45.34
+     - -85.1
+     - -82.7
+     - 10.41
+     - 180.9
+     - 78.0
+     - 4.85
+     - 0.403
+     - 565
+   * - ff, -20 C, 1.98 V, RC high
+     - 45.46
+     - -84.4
+     - -81.5
+     - 11.55
+     - 169.4
+     - 79.8
+     - 6.54
+     - 0.347
+     - 480
+   * - tt, 27 C, 1.8 V, RC low
+     - 46.04
+     - -84.3
+     - -82.2
+     - 10.70
+     - 133.8
+     - 78.5
+     - 4.55
+     - 0.363
+     - 713
+   * - tt, 27 C, 1.8 V, RC high
+     - 46.19
+     - -83.8
+     - -81.7
+     - 11.86
+     - 109.3
+     - 80.3
+     - 6.50
+     - 0.309
+     - 538
+   * - fs, -20 C, 1.62 V
+     - 45.25
+     - -83.1
+     - -79.9
+     - 10.35
+     - 146.0
+     - 81.5
+     - 4.15
+     - 0.309
+     - 631
+   * - fs, 85 C, 1.98 V
+     - 46.62
+     - -77.0
+     - -73.4
+     - 11.32
+     - 122.2
+     - 82.4
+     - 5.09
+     - 0.437
+     - 742
+   * - fs, 85 C, 1.62 V
+     - 46.13
+     - -64.0
+     - -58.7 (missed)
+     - 11.59
+     - 114.8
+     - 82.5
+     - 5.14
+     - 0.336
+     - 740
+   * - fs, -20 C, 1.98 V
+     - 45.33
+     - -82.7
+     - -80.0
+     - 10.28
+     - 138.3
+     - 81.3
+     - 5.02
+     - 0.407
+     - 697
+   * - sf, -20 C, 1.62 V
+     - 45.38
+     - -80.8
+     - -78.1
+     - 11.47
+     - 100.3
+     - 75.3
+     - 5.81
+     - 0.252
+     - 639
+   * - sf, 85 C, 1.98 V
+     - 46.83
+     - -83.5
+     - -76.9
+     - 12.55
+     - 103.3
+     - 77.8
+     - 6.74
+     - 0.357
+     - 541
+   * - sf, 85 C, 1.62 V
+     - 46.71
+     - -78.6
+     - -74.3
+     - 12.63
+     - 93.0
+     - 77.9
+     - 5.19
+     - 0.275
+     - 624
+   * - sf, -20 C, 1.98 V
+     - 45.57
+     - -83.8
+     - -81.7
+     - 11.30
+     - 111.8
+     - 75.1
+     - 7.30
+     - 0.332
+     - 536
+
+The fs and sf corners carry resistors and capacitors against the
+transistors (fs with res low and cap high, sf with res high and cap low). At
+ff, -20 C, 1.62 V the crossover reads 191.4 Hz with RC low and 197.8 Hz
+with RC high. Loop phase margin was 86.7 degrees or more everywhere, and
+the function bench's gain agreed with the gain bench within 0.01 dB.
+
+With 30 mismatch samples and both imbalance signs at the eight fs and sf
+corners (schematic, before the four-unit replica), psr was -65.7 dB at
+worst (fs, -20 C, 1.62 V, -1%) and -67.3 dB or better elsewhere. THD at
+-1% was -73 dBc or better at every fs and sf corner but fs, 85 C, 1.62 V,
+where it was -58.8 dBc (4 of 30 samples outside -60 dBc). Start-up with
+30 samples at ss, -20 C, 1.98 V, both signs and the 1 ms ramp, was
+9.46 ms at worst. The commands are `signoff sim sweeps/crossings.toml psr
+--corner CORNERS --samples 30 --at imbalance=-0.01,0.01 --schematic` and
+the same with thd.
+
+6. Not yet run
 ==============
 
-No extracted layout has been simulated, since none is drawn. The
-behavioural model, its comparison with the transistors and the noise
-budget are not built. At the crossings, psr was run without mismatch and
-THD with 30 samples; start-up was run with 30 samples at tt, slow_cold,
-fast_hot and ss, -20 C, 1.98 V only. The crossings were run once with
-`make crossings` and the psr and start-up commands named in this table,
-outside CI.
+The behavioural model, its comparison with the transistors and the noise
+budget are not built. The crossings were run on the schematic, not with
+the extracted core. Source-strap resistance was counted by hand, since
+extraction is capacitance only.

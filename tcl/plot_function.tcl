@@ -23,7 +23,7 @@ set multiplot layout 2,1
 set grid
 set xlabel "time (ms)"
 set ylabel "VOUT (V)"
-set title "make sim: function bench, tt, imbalance -1%, schematic"
+set title "make sim: function bench, tt, imbalance -1%, extracted core"
 plot "@DATA@" using ($1*1e3):2 every ::1 with lines lw 1 title "VOUT", \
      "@DATA@" using ($1*1e3):4 every ::1 with lines lw 2 title "VCM"
 set title ""
