@@ -20,8 +20,8 @@ xrin_p   sum outp 0  sky130_fd_pr__res_high_po w=0.35 l=150
 xrin_n   sum outn 0  sky130_fd_pr__res_high_po w=0.35 l=150
 
 * Gate servo in place of loopgm: it nulls the preamp output at DC about a
-* VG_CM replica, and its 1 Tohm feeds roll it off below 0.1 Hz, so the
-* gates are held by their MIMs alone at the carrier.
+* VG_CM replica. Its 1 Tohm feeds and the 20.2 pF MIMs put its pole near
+* 8 mHz, so the gates are held by their MIMs alone at the carrier.
 xreplica vg_cm vg_cm vbr vbr  sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 +        ad=0.145 as=0.145 pd=2.58 ps=2.58
 ireplica vg_cm  0      dc 9u

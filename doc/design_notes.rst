@@ -291,7 +291,8 @@ The first core_noise bench used the whole channel around the core.
 Sign-off then judged the row on the schematics of the other blocks, which
 have no layout, and failed it. The bench now holds the core alone with a
 bench tail current, the gain stage's two input resistors, a VG_CM replica
-diode and a gate servo that rolls off below 0.1 Hz.
+diode and a gate servo fed through 1 Tohm, whose pole with the MIMs sits
+near 8 mHz.
 
 6.10 Planted layout fault that moved nothing
 --------------------------------------------
