@@ -8,7 +8,8 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 
-.PHONY: all setup netlist schematics layout sim crossings test test-measure signoff clean
+.PHONY: all setup netlist schematics layout sim crossings model-sweeps noise-table noise-check characteristics plots \
+        test test-measure signoff clean
 
 all: netlist
 
@@ -83,10 +84,65 @@ crossings: netlist layout
 	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
 
 # ----------------------------------------------------------------------------
+# Model sweeps, run outside CI
+# ----------------------------------------------------------------------------
+# The model bench writes the tt parameters, and the sweeps run the model
+# with them. Their tables and plots go into doc/.
+
+MODEL_RUNS := build/model_sweeps
+
+model-sweeps: netlist layout
+	rm -rf $(MODEL_RUNS)
+	$(SIGNOFF) sim signoff/huab.toml model --corner tt --out $(MODEL_RUNS)/bench
+	tclsh tcl/model_sweeps.tcl $(MODEL_RUNS)/bench/spec/model/tt doc
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, run outside CI
+# ----------------------------------------------------------------------------
+
+PLOT_RUNS := build/plots
+
+plots: netlist layout
+	rm -rf $(PLOT_RUNS)
+	$(SIGNOFF) sim sweeps/plots.toml gain_curve psr_curve psr_bridge_curve noise_curve loop_curve \
+	    startup_curve --corner tt --samples 0 -j 3 --out $(PLOT_RUNS)
+	tclsh tcl/plot_curves.tcl $(PLOT_RUNS)/spec doc
+
+# ----------------------------------------------------------------------------
+# Noise budget
+# ----------------------------------------------------------------------------
+# The run folders are removed first, since stale sample folders would change
+# the psr command that the table names. The psr bench runs without mismatch
+# samples, because the table takes only its nominal run. CI writes the table
+# into build/doc, and sign-off compares it with the committed one.
+
+NOISE_TABLE ?= doc/noise_table.rst
+NOISE_RUNS  ?= build/noise_budget
+
+noise-table: netlist layout
+	rm -rf $(NOISE_RUNS)
+	$(SIGNOFF) sim signoff/huab.toml noise --corner tt --out $(NOISE_RUNS)/noise
+	$(SIGNOFF) sim signoff/huab.toml psr --corner tt --samples 0 --out $(NOISE_RUNS)/psr
+	tclsh tcl/noise_budget.tcl $(NOISE_RUNS)/noise/spec/noise/tt \
+	    $(NOISE_RUNS)/psr/spec/psr/tt_imbalance_0.01 $(NOISE_TABLE)
+
+# ----------------------------------------------------------------------------
+# Datasheet characteristics
+# ----------------------------------------------------------------------------
+# Written from the values of the last `make signoff`.
+
+characteristics:
+	tclsh tcl/characteristics.tcl build/signoff/huab/spec/values.csv doc/characteristics.rst
+
+noise-check:
+	@mkdir -p build/doc
+	$(MAKE) noise-table NOISE_TABLE=build/doc/noise_table.rst
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: setup netlist layout test-measure signoff
+test: setup netlist layout test-measure noise-check signoff
 
 test-measure:
 	tclsh tests/all.tcl

@@ -369,3 +369,42 @@ Mismatch draws follow instance order, so adding a device to one cell
 reshuffles the draws of every cell after it. A sample number in two
 versions of the netlist is not the same die, so versions are compared by
 their spread and worst case.
+
+8. Real-number model
+====================
+
+8.1 Square-law drain dependence of the balancing pair
+-----------------------------------------------------
+
+The first model took the balancing devices as square-law triode devices,
+id = beta (vov vsd - vsd^2 / 2), fitted at three gate voltages. It put the
+supply feedthrough at ±1% at -72.7 dB at tt, above the -77.9 dB of the
+transistors, because the vsd^2 term makes the small-signal resistance
+differ from Vsd/Id on both sides. The block run now also draws 0.4 mA
+more from each drain, which moves Vsd alone, and the fit takes the factor
+k of that term as a third parameter. It comes to -0.02 at tt, 0.15 at
+slow_cold and 0.02 at fast_hot, so the triode residual is small, and the
+model's feedthrough at ±1% falls to -94 dB. The remaining paths around
+the bridge are not in the model.
+
+8.2 Preamplifier compression measured through a clipped gain stage
+------------------------------------------------------------------
+
+The preamplifier's large-signal transfer was to give the model a tanh
+input range. Measured with the gain stage as its load, the output at
+30 mV input was 11% above the linear value instead of below it, because
+gainamp was clipped and its summing node no longer held gainfb's input
+resistor at a virtual ground. The compression inside the gain stage's
+linear range (2.5 mV at the input) is below 0.1%, so the model's
+preamplifier is linear and the output clips at the rails.
+
+8.3 Model loop faster than the transistors
+------------------------------------------
+
+The model's crossover, taken from the time constant of its loop after a
+1e-4 imbalance step, reads 135 Hz at tt where the loop bench reads 113 Hz
+on transistors. The DC loop gain computed from the model's tt parameters
+(47 dB) is close to the loop bench's 46 dB, so the difference is not
+in the loop's DC terms. It is not resolved. The model is fast,
+so the model_crossover row is on the safe side of the transistors' own
+loop_crossover row.

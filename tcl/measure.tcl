@@ -5,7 +5,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_data fourier thd_dbc settle_time loop_margins \
+    namespace export read_data fourier thd_dbc settle_time loop_margins unwrapped_phases \
         tian_loop injection_loop magnitude_at least
     variable pi [expr {acos(-1.0)}]
 }
@@ -261,18 +261,13 @@ proc measure::magnitude_at {frequencies loop f} {
     return [expr {20.0 * log10(hypot($re, $im))}]
 }
 
-# Crossover (first fall of |T| through 1, interpolated on log frequency)
-# and phase margin, 180 degrees plus the unwrapped phase of T there. The
-# phase is unwrapped from the lowest frequency, where a negative feedback
-# loop has T near the positive real axis.
-proc measure::loop_margins {frequencies loop} {
+# Phases in degrees of a list of {re im} values, unwrapped so that no step
+# between neighbours exceeds 180 degrees.
+proc measure::unwrapped_phases {values} {
     variable pi
-    if {[llength $frequencies] != [llength $loop] || [llength $frequencies] < 2} {
-        error "loop_margins needs equal lists of frequencies and loop gains"
-    }
     set phases {}
     set previous {}
-    foreach value $loop {
+    foreach value $values {
         lassign $value re im
         set phase [expr {atan2($im, $re) * 180.0 / $pi}]
         if {$previous ne {}} {
@@ -286,6 +281,19 @@ proc measure::loop_margins {frequencies loop} {
         lappend phases $phase
         set previous $phase
     }
+    return $phases
+}
+
+# Crossover (first fall of |T| through 1, interpolated on log frequency)
+# and phase margin, 180 degrees plus the unwrapped phase of T there. The
+# phase is unwrapped from the lowest frequency, where a negative feedback
+# loop has T near the positive real axis.
+proc measure::loop_margins {frequencies loop} {
+    variable pi
+    if {[llength $frequencies] != [llength $loop] || [llength $frequencies] < 2} {
+        error "loop_margins needs equal lists of frequencies and loop gains"
+    }
+    set phases [unwrapped_phases $loop]
     set magnitudes {}
     foreach value $loop {
         lassign $value re im

@@ -7,7 +7,7 @@ set -euo pipefail
 declare -A packages=(
     [make]=make [patch]=patch [tclsh]=tcl [ngspice]=ngspice [xschem]=xschem
     [gnuplot]=gnuplot-nox [python3]=python3 [netgen]=netgen-lvs
-    [klayout]=klayout
+    [klayout]=klayout [iverilog]=iverilog
 )
 missing=()
 for tool in "${!packages[@]}"; do

@@ -1,0 +1,220 @@
+===============================================
+HUAB readout channel for piezoresistive bridges
+===============================================
+
+1. Description
+==============
+
+HUAB is the analog readout channel of a piezoresistive MEMS magnetometer
+on SKY130. It amplifies the 22 kHz carrier of a Wheatstone bridge of four
+1 kohm gauges by 46 dB into a single-ended output for an ADC, and it
+rejects the noise on the bridge supply by feedback balancing of the bridge.
+
+A triode pfet_01v8 (MPA, MPB) sits in series with each bridge branch. A
+slow loop senses the preamplifier's differential output and steers the two
+gates until the DC part of that output is zero. A 20.2 pF cap_mim_m3_1 from
+each gate to VBR holds Vgs at the carrier, so ripple on VBR cannot modulate
+Rds, and the balanced bridge passes only the ripple that the channel's own
+offset leaves. The technique follows "Supply-noise rejection of the
+Wheatstone bridge: application to piezoresistive MEMS" (translated title),
+sections 3 and 4.
+
+::
+
+   VBR --+------------------+--------------------------------+
+         |                  |                                |
+        CA  MPA        MPB  CB        balpair                bias: cascode mirrors,
+         |  |GA          GB|  |                              constant-gm core,
+         +--+              +--+                              VG_CM replica, VCM
+           BRA            BRB                                  |
+            R1             R2        gauges (testbench)        | IPRE IGA ILGM IGCM
+            +-- INP   INN --+                                  | VG_CM VCM
+            R3             R4                                  |
+   VSS -----+---------------+
+                 INP, INN --> preamp --OUTP/OUTN--> gainfb + gainamp --> VOUT
+                                           |                      VCM
+                                           +--> loopgm --> GA, GB
+                                                  ^ CMC, PDN, BOOST_N
+                                                gatecm (gate mean at VG_CM)
+
+The preamplifier and the balancing pair with its capacitors form the drawn
+core (huab_core). The gain stage is a two-stage Miller amplifier (gainamp)
+in a resistive difference network (gainfb) referred to VCM. The gauges are
+part of the testbench, not of the IP.
+
+2. Pins
+=======
+
+The channel's pins are listed in the following table.
+
+=========  =========  ==================================================  ==========================
+Pin        Type       Function                                            Range
+=========  =========  ==================================================  ==========================
+VDD        supply     Channel supply                                      1.62 to 1.98 V
+VBR        supply     Bridge top rail, balancing pair sources and          equal to VDD, same ripple
+                      n-well, MIM bottom plates, VG_CM replica
+VSS        ground     Common ground of channel and bridge                 0 V
+IBIAS      input      Bias current into an NMOS cascode diode             10 uA
+BRA, BRB   output     Balancing PMOS drains, to the bridge branches       0.9 mA each at 1.8 V
+INP, INN   input      Bridge midpoints                                    about VBR / 2, ±1% imbalance
+VOUT       output     Output centred on VCM, drives the ADC capacitor     2 pF load
+VCM        output     Output reference for the ADC                        0.83 to 0.92 V
+=========  =========  ==================================================  ==========================
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions in the following
+table.
+
+=================================  ================================
+Condition                          Range
+=================================  ================================
+Supply VDD, VBR                    1.62 to 1.98 V
+Temperature                        -20 to 85 C
+Bridge                             four 1 kohm gauges at 300 K
+Bridge imbalance                   up to ±1%
+Carrier                            22 kHz, up to 2 mV peak at INP - INN
+Bias current                       10 uA, 10 Mohm and 1 pF source
+Output load                        2 pF
+=================================  ================================
+
+4. Electrical characteristics
+=============================
+
+The table below is written by tcl/characteristics.tcl from the values of
+`signoff run signoff/huab.toml` (`make test`, then `make
+characteristics`). Min and Max are over the corners tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -20 C) and fast_hot (ff, 1.98 V, 85 C), both
+imbalance signs and, where the conditions say so, 30 mismatch samples.
+Typ is the mean of the tt runs without mismatch. The source "extracted"
+means the whole channel with the core extracted from its layout
+(capacitance only) and the other blocks from their schematics with
+estimated wire loads. "model" means the real-number model of section 7
+with the parameters of each corner's block runs.
+
+.. include:: characteristics.rst
+
+The figures at the crossings of the supply, temperature, process and
+passive ranges are given in the design review. Two of them are not met
+and are listed in signoff/pending: THD with 30 mismatch samples at fs,
+85 C, 1.62 V (-58.7 dBc worst, schematic) and the loop crossover with 30
+mismatch samples at ff, -20 C, 1.98 V with low RC (153 to 218 Hz,
+schematic).
+
+The curves below are from `make plots`, at tt with the core extracted and
+the bridge at +1%.
+
+.. image:: gain_frequency.png
+
+.. image:: loop_gain.png
+
+.. image:: psr_frequency.png
+
+.. image:: startup.png
+
+5. Noise
+========
+
+.. include:: noise_table.rst
+
+The input noise spectrum below is from `make plots`, at tt with the core
+extracted.
+
+.. image:: noise_spectrum.png
+
+6. Balancing technique and its limits
+=====================================
+
+The loop settles the bridge so that the preamplifier's input equals minus
+its own offset. What passes from VBR to the input is then the sum of four
+residuals.
+
+1. Offset. The bridge is left unbalanced by the input offset Vos, so
+   Vos / VBR of the ripple reaches the input. This term dominates with
+   mismatch. The input pair is sized for it (eight cells of 625.5/2 um per
+   device), and nothing is trimmed.
+2. Triode drain dependence. The balance equalises the large-signal
+   resistances of MPA and MPB, but ripple sees their small-signal
+   resistances. The block runs find the conductance of the balancing pair
+   nearly independent of Vsd at its 5 to 16 mV operating points, so this
+   term is small.
+3. Finite loop gain. The gate leakage of loopgm leaves a DC loop gain of
+   about 46 dB, so 0.5% of the imbalance stays on the bridge.
+4. Paths around the bridge. The gate ripple that the MIMs do not hold, the
+   preamplifier's common-mode rejection of the half ripple on INP and INN,
+   and the gain stage and references on VDD.
+
+Without the channel, the same bridge passes -52 dB of its supply at 1%
+imbalance. With the balancing and mismatch off, the channel reaches -77
+to -80 dB. With 30 mismatch samples per corner the worst sample is the
+figure in section 4.
+
+The loop must stay a hundred times below the carrier, so it takes about
+5.5 ms to balance the bridge after power-up. An imbalance beyond the
+gates' range (the gates work from about 0.04 V to VDD - 0.1 V) cannot be
+balanced, and the feedthrough then rises towards that of the plain
+bridge.
+
+7. Real-number model
+====================
+
+model/huab.sv is a SystemVerilog module (huab) with real-valued ports
+named as the pins, for the chip's own simulations in Icarus Verilog
+(iverilog -g2012) or any simulator with real ports. Its equations are the
+following.
+
+- Preamplifier and gain stage are gains with one pole each, and VOUT is
+  clipped to the rails less the measured output headroom.
+- loopgm is a tanh transconductance whose current integrates on the gate
+  capacitance, with its output conductance as a leak. gatecm holds the
+  gates' mean at VG_CM, which follows VBR, and each gate is clipped to its
+  range.
+- Each balancing device follows id = beta (vov vsd - k vsd^2 / 2) into a
+  2 kohm branch, so the loop gain follows the Rds slope at the operating
+  point.
+- The input offset is a parameter added to INP - INN.
+
+The model bench (`signoff sim signoff/huab.toml model --corner tt`) runs
+three block decks in benches/model at each corner: the channel itself
+(gain at 22 kHz and the loop's operating point), the channel with the
+gates held (preamplifier and gain stage responses, output limits,
+balancing pair conductance, gate capacitance) and loopgm alone at the
+channel's operating point. tcl/model.tcl fits the parameters, writes them
+as one macro (huab_parameters.svh), runs the model and prints its figures.
+The model's gain agrees with the transistors within 0.004 dB at the three
+corners, against the specification's 0.5 dB.
+
+The model does not hold the transistors' distortion below clipping, the
+supply paths around the bridge (item 4 of section 6) or the start-up
+circuits. Its crossover is the time constant of its own loop after a
+small imbalance step. At tt it reads 135 Hz where the loop bench reads
+113 Hz on transistors, so the model is about 20% fast on the loop.
+Its feedthrough at ±1% (-94 dB at tt) holds only items 1 to 3 of
+section 6, where the transistors read -78 dB.
+
+The sweeps below are run through the model by `make model-sweeps`, with
+the tt parameters. Their tables are committed beside the plots
+(model_amplitude.csv, model_feedthrough_imbalance.csv,
+model_feedthrough_offset.csv).
+
+.. image:: model_amplitude.png
+
+.. image:: model_feedthrough_imbalance.png
+
+.. image:: model_feedthrough_offset.png
+
+8. Layout
+=========
+
+The core (huab_core) is drawn by one Magic script from the kit's own
+device generators and measures 250 x 422 um. From the bottom it holds
+the tail and bias diode, the interleaved poly loads, the input pair as a
+two-row common centroid, the interdigitated balancing pair with Kelvin
+taps to the MIM bottom plates, and the two mirrored arrays of sixteen
+25 x 25 um MIMs inside a dummy ring. It passes DRC and LVS in
+`signoff run signoff/huab_core.toml`, and every channel figure of
+section 4 is simulated with its extracted netlist. The other blocks are
+not drawn.
+
+.. image:: huab_core_layout.png

@@ -54,56 +54,33 @@ The channel's ports are listed below. The gauges belong to the testbench.
 
 ## 3. Results
 
-The preamplifier, the balancing pair and its capacitors form the drawn core
-(huab_core), which every channel bench simulates as extracted from its
-layout (capacitance only). The other blocks are simulated from their
-schematics with estimated wire loads. The table gives two sets of figures.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the
+electrical characteristics over the corners, the noise table, the curves,
+the real-number model and the layout. The table below gives the main
+figures from `signoff run signoff/huab.toml` as `make test` runs it: the
+worst over tt, slow_cold and fast_hot, both imbalance signs and, where
+the row asks for it, 30 mismatch samples, with the core extracted from
+its layout and the other blocks from their schematics.
 
-- tt, schematic: the whole channel at tt (1.8 V, 27 C) from the schematic,
-  core included, with estimated wire loads and no mismatch, from
-  `signoff sim signoff/huab.toml gain thd noise psr psr_unbalanced loop
-  stability startup power function bias_start --corner tt --samples 0 --at
-  imbalance=-0.01,0.01 --schematic -D core_wires=core_wires`.
-- Worst, extracted core: the worst over tt, slow_cold and fast_hot, both
-  imbalance signs and, where the row asks for it, 30 mismatch samples, from
-  `signoff run signoff/huab.toml` as `make test` runs it, with the core
-  extracted.
+| Figure | Limit | Worst |
+|--------|-------|-------|
+| Gain at 22 kHz | 44 to 48 dB | 45.40 to 46.66 dB |
+| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -78.1 dBc |
+| Input-referred noise at 22 kHz | at most 20 nV/rtHz | 11.4 nV/rtHz |
+| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -68.2 dB |
+| Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 139 Hz, 87.9 deg |
+| Start-up | at most 10 ms | 5.52 ms |
+| Power without the bridge, 1.8 V | at most 0.5 mW | 0.330 mW |
+| Model gain against the transistors | at most 0.5 dB | 0.0034 dB |
 
-Where the two imbalance signs differ, the worse is given.
-
-| Figure | Bench | Limit | tt, schematic | Worst, extracted core |
-|--------|-------|-------|---------------|-----------------------|
-| Gain at 22 kHz | gain | 44 to 48 dB | 46.13 dB | 45.40 dB (slow_cold) to 46.66 dB (fast_hot) |
-| THD at 2 mV peak | thd | at most -60 dBc | -83.7 dBc | -80.3 dBc (slow_cold) |
-| THD with 30 mismatch samples | thd | at most -60 dBc | | -78.1 dBc (slow_cold); -67.6 dBc at ff, 85 C, 1.62 V |
-| Input-referred noise, 21.5 to 22.5 kHz | noise | at most 20 nV/rtHz | 11.3 nV/rtHz | 11.4 nV/rtHz (fast_hot) |
-| Core alone, input-referred noise (signoff/huab_core.toml) | core_noise | at most 20 nV/rtHz | | 9.56 nV/rtHz (fast_hot) |
-| Dynamic range in 1 kHz | noise | at least 70 dB (stretch) | 71.9 dB | 71.8 dB (fast_hot) |
-| Supply rejection, +-1%, no mismatch | psr | at most -72 dB (project row) | -76.6 dB | -77.4 dB (slow_cold) |
-| Supply rejection, worst of 30 mismatch samples | psr | at most -64 dB | | -68.2 dB (slow_cold, +1%) |
-| Supply rejection, VDD alone | psr | reported | -101.4 dB | -93.7 dB |
-| Supply rejection, VBR alone | psr | reported | -76.8 dB | -68.5 dB |
-| Plain bridge at 1% | psr_unbalanced | reported | -52.0 dB | -52.0 dB |
-| Balance loop crossover | loop | at most 200 Hz | 119 Hz | 139 Hz (fast_hot); 181 Hz at ff, -20 C, 1.62 V |
-| Balance loop phase margin | loop | at least 60 deg | 88.0 deg | 87.9 deg |
-| Balance loop gain at 0.1 Hz (T0) | loop | at least 40 dB (plan) | 46.0 dB | 44.8 dB |
-| Least margin, gain stage and gate common-mode loops | stability | at least 60 deg | 79.4 deg | 77.8 deg (fast_hot) |
-| Start-up, 10 us and 1 ms ramps | startup | at most 10 ms | 5.47 ms | 5.52 ms (tt) |
-| Bias core settled, 1 ms ramp | bias_start | at most 1000 us | 564 us | 695 us (fast_hot) |
-| Power without the bridge, 1.8 V | power | at most 0.5 mW | 0.331 mW | 0.330 mW (tt only) |
-| Bridge power, apart | power | reported | 3.21 mW | 3.20 mW |
-| Whole channel, carrier gain after balancing | function | 44 to 48 dB | 46.13 dB | 45.40 to 46.66 dB |
-
-Every locked row of the specification except the model's is met at tt,
-slow_cold and fast_hot with the core extracted, and the core's own
-configuration (signoff/huab_core.toml) passes DRC, LVS and its noise row.
-doc/design_review.rst gives the figures at the crossings of the supply,
-temperature, process and passive ranges, run on the schematic. Two
-crossing figures are not met and stand in signoff/pending: THD with 30
-mismatch samples at fs, 85 C, 1.62 V (-58.7 dBc worst), and the loop
-crossover with 30 mismatch samples at ff, -20 C, 1.98 V (up to 218 Hz). A whole `.ci/run` on a clean clone
-with an empty HOME and the locked files beside it took 9 minutes 56
-seconds on 8 cores.
+Every row of the specification is met at the three corners, with the
+core extracted, and both configurations end in SIGNOFF PASS. The core's
+own configuration (signoff/huab_core.toml) passes DRC, LVS and its noise
+row. doc/design_review.rst gives the figures at the crossings of the
+supply, temperature, process and passive ranges, run on the schematic.
+Two crossing figures are not met and stand in signoff/pending: THD with
+30 mismatch samples at fs, 85 C, 1.62 V (-58.7 dBc worst), and the loop
+crossover with 30 mismatch samples at ff, -20 C, 1.98 V (up to 218 Hz).
 
 The function bench at tt, as plotted by `make sim`, shows the start-up,
 the boosted loop settling by about 3 ms and the balanced carrier after.
@@ -126,9 +103,16 @@ Debian package, so they also serve on a fresh machine.
 | Command | What it does |
 |---------|--------------|
 | `make sim` | Netlists the leaf cells, draws the core and runs the function bench at tt (the whole channel from power-up with a 1 mV carrier), then plots VOUT, GA and GB to doc/function_tt.png |
-| `make test` | Netlists, draws the core, runs the measurement tests (tcltest) and then `signoff run` on each configuration in signoff/ |
+| `make test` | Netlists, draws the core, runs the measurement tests (tcltest), writes the noise table again into build/doc and then runs `signoff run` on each configuration in signoff/ |
 
 `make layout` draws the core with Magic into build/layout (.mag and GDS).
+`make noise-table` writes the datasheet's noise table (doc/noise_table.rst)
+from a noise and a psr run at tt, and `make test` writes it again into
+build/doc for sign-off to compare. `make characteristics` writes the
+datasheet's table (doc/characteristics.rst) from the values of the last
+`make test`. `make plots` writes the datasheet's curves and
+`make model-sweeps` the model's sweeps of amplitude and feedthrough, with
+their tables, into doc/. These three are not part of CI.
 `make crossings` runs the benches once at the crossings of the supply,
 temperature, process and passive ranges (sweeps/crossings.toml). It is not
 part of CI.
@@ -139,7 +123,7 @@ machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
 and figures not yet met are listed in signoff/pending, which CI prints.
 tools/setup.sh installs the other tools from Debian where they are
 missing: ngspice, xschem, Tcl with tcllib, GNU make, patch, Python 3,
-gnuplot, netgen and KLayout. .ci/run runs `make test` and prints signoff/pending.
+gnuplot, netgen, KLayout and Icarus Verilog. .ci/run runs `make test` and prints signoff/pending.
 
 ## 5. Sources
 
@@ -148,10 +132,11 @@ gnuplot, netgen and KLayout. .ci/run runs `make test` and prints signoff/pending
 | xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
 | spice/ | Hand-written levels: huab_core, gainstage, huab, and the estimated wire loads (those of the core are used only with its schematic) |
 | layout/ | Magic script of the core layout and the script of its picture |
-| benches/ | ngspice testbenches and the shared bridge model |
-| tcl/ | Measurements used by the benches (Fourier, settling, loop margins) and the plot |
+| benches/ | ngspice testbenches and the shared bridge model; benches/model holds the model bench's block decks, benches/plots the decks of the datasheet curves |
+| model/ | Real-number SystemVerilog model of the channel and its testbench |
+| tcl/ | Measurements used by the benches (Fourier, settling, loop margins), the model bench and sweeps, the noise budget, the datasheet table and the plots |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | Sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
-| sweeps/ | Configuration of the crossing runs, outside CI |
+| sweeps/ | Configurations of the crossing runs and the datasheet curves, outside CI |
 | tools/ | Set-up of the Debian tools |
-| doc/ | Design review, design notes and plots |
+| doc/ | Datasheet, design review, design notes, generated tables and plots |
