@@ -5,8 +5,10 @@
 .param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01
 
 * Channel with a differential voltage injection in series with loopgm's
-* inputs. loopgm's gates present no load to the 28 kohm preamp outputs, so
-* T = -(OUTP - OUTN) / (LOOP_P - LOOP_N) is the loop gain.
+* inputs. Below about 10 kHz loopgm's gates present no load to the 28 kohm
+* preamp outputs, so T = -(OUTP - OUTN) / (LOOP_P - LOOP_N) is the loop gain
+* there. Above it the injection reads through the gate capacitance, and |T|
+* rises again with no loop behind it.
 .subckt huab_injected VDD VBR VSS IBIAS BRA BRB INP INN VOUT VCM
 xcore   VDD VBR VSS INP INN BRA BRB GA GB OUTP OUTN ipre   huab_core
 xgain   VDD VSS OUTP OUTN VCM VOUT iga                     gainstage

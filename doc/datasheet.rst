@@ -146,9 +146,18 @@ residuals.
    and the gain stage and references on VDD.
 
 Without the channel, the same bridge passes -52 dB of its supply at 1%
-imbalance. With the balancing and mismatch off, the channel reaches -77
-to -80 dB. With 30 mismatch samples per corner the worst sample is the
-figure in section 4.
+imbalance. At 22 kHz, with the balancing and mismatch off, the channel
+reaches -77 to -80 dB. With 30 mismatch samples per corner the worst
+sample is the figure in section 4.
+
+The rejection holds only near the carrier. From about 70 Hz to 1.1 kHz
+the balanced channel passes more supply ripple than the plain bridge,
+with a peak of -47 dB near 280 Hz at tt, and it is better than -72 dB
+only from about 8 to 800 kHz (supply rejection curve of section 4). In
+that low band VG_CM carries part of the VBR ripple, and gatecm passes it
+to the gates' common mode below a few hundred hertz, where the MIMs do
+not yet hold Vgs. Ripple in that band reaches VOUT at its own
+frequency, far from the carrier.
 
 The loop must stay a hundred times below the carrier, so it takes about
 5.5 ms to balance the bridge after power-up. An imbalance beyond the

@@ -408,3 +408,18 @@ on transistors. The DC loop gain computed from the model's tt parameters
 in the loop's DC terms. It is not resolved. The model is fast,
 so the model_crossover row is on the safe side of the transistors' own
 loop_crossover row.
+
+9. Datasheet curves
+===================
+
+9.1 Supply rejection below the carrier
+--------------------------------------
+
+The swept psr curve at tt shows the balanced channel worse than the plain
+bridge from about 70 Hz to 1.1 kHz, with a peak of -47.4 dB near 280 Hz.
+A probe run finds about -18 dB of the VBR ripple on VG_CM, and gatecm
+passes it to the gates' common mode (-19 dB) up to a few hundred hertz,
+beyond which the MIMs hold Vgs. No row judges this band, since the
+specification's rejection is at 22 kHz, so it is not fixed. The datasheet
+states the band. A VG_CM replica filtered against VBR is the fix to try,
+and it has not been tried.

@@ -228,7 +228,6 @@ proc measure::injection_loop {returned injected} {
     return $loop
 }
 
-# |T| in dB at the frequency point nearest to f (log scale).
 # The smallest of a list of figures, the worst margin for a min row.
 proc measure::least {values} {
     if {[llength $values] == 0} {
@@ -246,6 +245,7 @@ proc measure::least {values} {
     return $lowest
 }
 
+# |T| in dB at the frequency point nearest to f (log scale).
 proc measure::magnitude_at {frequencies loop f} {
     set best {}
     foreach frequency $frequencies value $loop {

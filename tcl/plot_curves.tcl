@@ -134,8 +134,7 @@ proc falls_through {frequencies values level f direction} {
     error "the curve never falls through [format %.2f $level] going $direction from $f Hz"
 }
 
-# Magnitude in dB and phase in degrees of a complex list, the phase
-# unwrapped from the first point as measure::loop_margins does.
+# Magnitude in dB and unwrapped phase in degrees of a complex list.
 proc bode {loop} {
     set magnitudes {}
     foreach value $loop {
@@ -245,6 +244,8 @@ proc plot_loop {runs output} {
     set t0 [measure::magnitude_at $frequencies $loop 0.1]
     lassign [bode $loop] magnitudes phases
 
+    # The rise of |T| above 10 kHz stays when GA and GB are held by large
+    # capacitors, so it is the injection's error and is labelled as such.
     set script [header $output]
     append script [data_block loop $frequencies $magnitudes $phases]
     append script [format {
@@ -258,6 +259,7 @@ set yrange [-80:60]
 set ytics 20
 set label 1 "crossover %.1f Hz" at %g, 30 offset 1,0
 set label 2 "T0 %.1f dB at 0.1 Hz" at 0.02, -50
+set label 3 "the rise above 10 kHz is the\ninjection's error, not loop gain" at 8e5, -62 right
 plot $loop using 1:2 with lines lw 2 lc rgb "#0060ad" notitle
 set format x "10^{%%L}"
 set xlabel "frequency (Hz)"
@@ -265,6 +267,7 @@ set ylabel "phase of T (deg)"
 set yrange [-300:30]
 set ytics 90
 unset label 2
+unset label 3
 set label 1 "phase margin %.1f deg" at %g, %g point pt 7 ps 1 offset 1,1
 plot $loop using 1:3 with lines lw 2 lc rgb "#dd181f" notitle
 unset multiplot
