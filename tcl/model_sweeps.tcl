@@ -50,8 +50,12 @@ proc write_table {path header rows} {
     close $channel
 }
 
-proc plot {script} {
+# Draws one PNG with the given gnuplot lines after the common settings.
+proc plot {png script} {
     set channel [open |[list gnuplot 2>@1] w]
+    puts $channel "set terminal pngcairo size 800,500 font \"sans,10\""
+    puts $channel "set output \"$png\""
+    puts $channel "set datafile separator \",\""
     puts $channel $script
     if {[catch {close $channel} message]} {
         puts stderr "model_sweeps: gnuplot failed: $message"
@@ -85,10 +89,7 @@ foreach peak_mv {0.1 0.2 0.5 1 2 3 5 10 20} {
 }
 set table [file join $output_folder model_amplitude.csv]
 write_table $table {input_peak_mv vout_peak_mv gain_db thd_dbc status} $rows
-plot [string map [list @TABLE@ $table @PNG@ [file join $output_folder model_amplitude.png]] {
-set terminal pngcairo size 800,500 font "sans,10"
-set output "@PNG@"
-set datafile separator ","
+plot [file join $output_folder model_amplitude.png] [string map [list @TABLE@ $table] {
 set logscale x
 set grid
 set key top left
@@ -131,10 +132,7 @@ foreach percent {-1.5 -1.25 -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1 1.25 1.5} {
 }
 set table [file join $output_folder model_feedthrough_imbalance.csv]
 write_table $table {imbalance_percent feedthrough_db gate_a_v gate_b_v status} $rows
-plot [string map [list @TABLE@ $table @PNG@ [file join $output_folder model_feedthrough_imbalance.png]] {
-set terminal pngcairo size 800,500 font "sans,10"
-set output "@PNG@"
-set datafile separator ","
+plot [file join $output_folder model_feedthrough_imbalance.png] [string map [list @TABLE@ $table] {
 set grid
 set key bottom right
 set xlabel "bridge imbalance (%)"
@@ -162,10 +160,7 @@ foreach offset_mv {-1 -0.5 -0.2 0 0.2 0.5 1} {
 }
 set table [file join $output_folder model_feedthrough_offset.csv]
 write_table $table {offset_mv feedthrough_db offset_over_vbr_db gate_a_v gate_b_v status} $rows
-plot [string map [list @TABLE@ $table @PNG@ [file join $output_folder model_feedthrough_offset.png]] {
-set terminal pngcairo size 800,500 font "sans,10"
-set output "@PNG@"
-set datafile separator ","
+plot [file join $output_folder model_feedthrough_offset.png] [string map [list @TABLE@ $table] {
 set grid
 set key bottom right
 set xlabel "input offset (mV)"
