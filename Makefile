@@ -2,7 +2,7 @@
 # Makefile: HUAB netlists, main simulation, tests and sign-off
 # ============================================================================
 
-CELLS      := balpair preamp gainamp gainfb loopgm gatecm bias
+CELLS      := balpair preamp gainamp gainreplica gainfb loopgm gatecm bias
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
@@ -76,12 +76,16 @@ sim: setup netlist layout
 CROSSINGS := ss_cold_high_supply_low_rc ss_cold_high_supply ss_cold_low_rc ss_hot_low_supply ss_hot_low_supply_low_rc \
              ff_hot_low_supply ff_hot_low_supply_high_rc ff_hot_high_rc ff_cold_high_supply_low_rc ff_cold_high_supply \
              tt_low_rc tt_high_rc \
-             fs_cold_low_supply fs_hot_high_supply fs_hot_low_supply fs_cold_high_supply \
+             fs_cold_low_supply fs_hot_high_supply fs_hot_low_supply fs_hot_low_supply_high_rc fs_cold_high_supply \
              sf_cold_low_supply sf_hot_high_supply sf_hot_low_supply sf_cold_high_supply
+
+SKEWED    := $(filter fs_% sf_%,$(CROSSINGS))
 
 crossings: netlist layout
 	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability startup power function bias_start \
 	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
+	$(SIGNOFF) sim sweeps/crossings.toml thd --corner $$(echo $(SKEWED) | tr ' ' ,) --samples 30 -j 7 \
+	    --out build/signoff/crossings.thd
 
 # ----------------------------------------------------------------------------
 # Model sweeps, run outside CI
@@ -111,10 +115,11 @@ plots: netlist layout
 # ----------------------------------------------------------------------------
 # Noise budget
 # ----------------------------------------------------------------------------
-# The run folders are removed first, since stale sample folders would change
-# the psr command that the table names. The psr bench runs without mismatch
-# samples, because the table takes only its nominal run. CI writes the table
-# into build/doc, and sign-off compares it with the committed one.
+# The run folders are removed first, since stale sample folders would enter
+# the worst psr sample. The psr bench runs its row's 30 mismatch samples at
+# each imbalance sign, with sign-off's own seeds (no --seed), and the supply
+# row takes the worst of them. CI writes the table into build/doc, and
+# sign-off compares it with the committed one.
 
 NOISE_TABLE ?= doc/noise_table.rst
 NOISE_RUNS  ?= build/noise_budget
@@ -122,9 +127,9 @@ NOISE_RUNS  ?= build/noise_budget
 noise-table: netlist layout
 	rm -rf $(NOISE_RUNS)
 	$(SIGNOFF) sim signoff/huab.toml noise --corner tt --out $(NOISE_RUNS)/noise
-	$(SIGNOFF) sim signoff/huab.toml psr --corner tt --samples 0 --out $(NOISE_RUNS)/psr
+	$(SIGNOFF) sim signoff/huab.toml psr --corner tt -j 8 --out $(NOISE_RUNS)/psr
 	tclsh tcl/noise_budget.tcl $(NOISE_RUNS)/noise/spec/noise/tt \
-	    $(NOISE_RUNS)/psr/spec/psr/tt_imbalance_0.01 $(NOISE_TABLE)
+	    $(NOISE_RUNS)/psr/spec/psr $(NOISE_TABLE)
 
 # ----------------------------------------------------------------------------
 # Datasheet characteristics

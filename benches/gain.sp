@@ -13,7 +13,9 @@ cbias    ibias  0      1p
 
 * Channel blocks placed in the deck itself, as in huab, so that the
 * probes below reach inside the drawn core.
-xcore    vdd vbr 0 inp inn bra brb ga gb outp outn ipre     huab_core
+vcore_vdd vdd   core_vdd  dc 0
+vcore_ibn core_ibn ipre   dc 0
+xcore    core_vdd vbr 0 inp inn bra brb ga gb outp outn core_ibn  huab_core
 xgain    vdd 0 outp outn vcm vout iga                       gainstage
 xloop    vdd 0 outp outn ga gb cmc pdn boost_n ilgm         loopgm
 xcm      vdd 0 ga gb vg_cm cmc pdn boost_n igcm             gatecm
@@ -38,8 +40,16 @@ let loopgm_tail_v = v(vdd) - v(xloop.tail)
 let loopgm_pair_sd_v = v(xloop.tail) - max(v(xloop.fold_a), v(xloop.fold_b))
 let gate_a_v = v(ga)
 let gate_b_v = v(gb)
-print residual_uv loopgm_input_mv gate_a_v gate_b_v
+let vcm_v = v(vcm)
+let vout_v = v(vout)
+print residual_uv loopgm_input_mv gate_a_v gate_b_v vcm_v vout_v
 print preamp_tail_v preamp_pair_sd_v gainamp_tail_v gainamp_pair_sd_v loopgm_tail_v loopgm_pair_sd_v
+
+* Preamp operating point, compared with the core_noise bench. The core's
+* VDD feeds only the tail and the bias diode.
+let preamp_cm_v = (v(outp) + v(outn)) / 2
+let preamp_pair_ua = 1e6 * (i(vcore_vdd) - i(vcore_ibn))
+print preamp_cm_v preamp_pair_ua
 ac lin 1 22k 22k
 let gain_db = vdb(vout) - db(v(inp) - v(inn))
 print gain_db

@@ -39,8 +39,13 @@ sections 3 and 4.
 
 The preamplifier and the balancing pair with its capacitors form the drawn
 core (huab_core). The gain stage is a two-stage Miller amplifier (gainamp)
-in a resistive difference network (gainfb) referred to VCM. The gauges are
-part of the testbench, not of the IP.
+in a resistive difference network (gainfb) referred to VCM. A second copy
+of gainfb with OUTP and OUTN swapped, closed by a quarter-current copy of
+the amplifier (gainreplica) whose output is not used, gives each
+preamplifier output the same load, one input resistor into a virtual
+ground. The preamplifier pair's n-well is on VDD, which keeps its Vsd at
+the hot, low-supply end. The gauges are part of the testbench, not of the
+IP.
 
 2. Pins
 =======
@@ -58,7 +63,7 @@ IBIAS      input      Bias current into an NMOS cascode diode             10 uA
 BRA, BRB   output     Balancing PMOS drains, to the bridge branches       0.9 mA each at 1.8 V
 INP, INN   input      Bridge midpoints                                    about VBR / 2, ±1% imbalance
 VOUT       output     Output centred on VCM, drives the ADC capacitor     2 pF load
-VCM        output     Output reference for the ADC                        0.83 to 0.92 V
+VCM        output     Output reference for the ADC                        0.81 to 0.84 V
 =========  =========  ==================================================  ==========================
 
 3. Operating conditions
@@ -76,7 +81,8 @@ Bridge                             four 1 kohm gauges at 300 K
 Bridge imbalance                   up to ±1%
 Carrier                            22 kHz, up to 2 mV peak at INP - INN
 Bias current                       10 uA, 10 Mohm and 1 pF source
-Output load                        2 pF
+Output load                        2 pF, fixed or sampled (8 per period,
+                                   reset to VSS before each track)
 =================================  ================================
 
 4. Electrical characteristics
@@ -96,11 +102,11 @@ with the parameters of each corner's block runs.
 .. include:: characteristics.rst
 
 The figures at the crossings of the supply, temperature, process and
-passive ranges are given in the design review. Two of them are not met
-and are listed in signoff/pending: THD with 30 mismatch samples at fs,
-85 C, 1.62 V (-58.7 dBc worst, schematic) and the loop crossover with 30
-mismatch samples at ff, -20 C, 1.98 V with low RC (153 to 218 Hz,
-schematic).
+passive ranges are given in the design review. THD with 30 mismatch
+samples at fs, 85 C, 1.62 V with high RC is a row of its own
+(signoff/huab_crossings.toml). The loop crossover with 30 mismatch samples
+at ff, -20 C, 1.98 V with low RC (153 to 218 Hz, schematic) is not met and
+is listed in signoff/pending.
 
 The curves below are from `make plots`, at tt with the core extracted and
 the bridge at +1%.
@@ -136,9 +142,9 @@ residuals.
    device), and nothing is trimmed.
 2. Triode drain dependence. The balance equalises the large-signal
    resistances of MPA and MPB, but ripple sees their small-signal
-   resistances. The block runs find the conductance of the balancing pair
-   nearly independent of Vsd at its 5 to 16 mV operating points, so this
-   term is small.
+   resistances. At 1% imbalance the weak device is in moderate inversion,
+   and this term is the largest without mismatch (1.75e-4 of the ripple
+   at the input at tt, from the model's core run).
 3. Finite loop gain. The gate leakage of loopgm leaves a DC loop gain of
    about 46 dB, so 0.5% of the imbalance stays on the bridge.
 4. Paths around the bridge. The gate ripple that the MIMs do not hold, the
@@ -147,7 +153,7 @@ residuals.
 
 Without the channel, the same bridge passes -52 dB of its supply at 1%
 imbalance. At 22 kHz, with the balancing and mismatch off, the channel
-reaches -77 to -80 dB. With 30 mismatch samples per corner the worst
+reaches -78 to -80 dB. With 30 mismatch samples per corner the worst
 sample is the figure in section 4.
 
 The rejection holds only near the carrier. From about 70 Hz to 1.1 kHz
@@ -174,33 +180,35 @@ named as the pins, for the chip's own simulations in Icarus Verilog
 following.
 
 - Preamplifier and gain stage are gains with one pole each, and VOUT is
-  clipped to the rails less the measured output headroom.
-- loopgm is a tanh transconductance whose current integrates on the gate
-  capacitance, with its output conductance as a leak. gatecm holds the
-  gates' mean at VG_CM, which follows VBR, and each gate is clipped to its
-  range.
-- Each balancing device follows id = beta (vov vsd - k vsd^2 / 2) into a
-  2 kohm branch, so the loop gain follows the Rds slope at the operating
-  point.
+  clipped to the rails less the measured output headroom. The
+  preamplifier also converts its input common mode and VDD by the gains
+  of its block run.
+- loopgm is a tanh transconductance whose current integrates on each gate
+  capacitance, with its output conductance as a leak. gatecm pulls the
+  gates' mean towards VG_CM, which follows VBR, and each gate is clipped
+  to its range. Each gate takes a share of the supply ripple that moves
+  with its Vsg.
+- Each balancing device follows id = beta (Veff - k Vsd / 2) Vsd, with
+  Veff = s ln(1 + exp((Vsg - Vth) / s)), into a 2 kohm branch, so the
+  loop gain follows the Rds slope at the operating point and the weak
+  device's moderate inversion is held.
 - The input offset is a parameter added to INP - INN.
 
-The model bench (`signoff sim signoff/huab.toml model --corner tt`) runs
-three block decks in benches/model at each corner: the channel itself
-(gain at 22 kHz and the loop's operating point), the channel with the
-gates held (preamplifier and gain stage responses, output limits,
-balancing pair conductance, gate capacitance) and loopgm alone at the
-channel's operating point. tcl/model.tcl fits the parameters, writes them
-as one macro (huab_parameters.svh), runs the model and prints its figures.
-The model's gain agrees with the transistors within 0.004 dB at the three
-corners, against the specification's 0.5 dB.
+The model bench (`signoff sim signoff/huab.toml model --corner tt`) takes
+every parameter from a run of its own block at the same corner
+(benches/model): the core loaded by the gain stage with its gates on an
+ideal servo, the gain stage alone at the core's output common mode into
+2 pF, loopgm and gatecm on the core's gates, and loopgm alone. It then
+runs the channel's gain, its psr at plus and minus 1% and the loop
+bench's injection on transistors, and compares the model with them. In
+the run of the three corners before release (`signoff sim
+signoff/huab.toml model`, core extracted) the model's gain agreed within
+0.001 dB, its crossover within 2.3% and its feedthrough within 0.6 dB.
+A slip at the channel's top level that moves the gain but no block run
+(tests/faults/gain_stage_bias_on_preamp.patch) fails the gain row.
 
-The model does not hold the transistors' distortion below clipping, the
-supply paths around the bridge (item 4 of section 6) or the start-up
-circuits. Its crossover is the time constant of its own loop after a
-small imbalance step. At tt it reads 135 Hz where the loop bench reads
-113 Hz on transistors, so the model is about 20% fast on the loop.
-Its feedthrough at ±1% (-94 dB at tt) holds only items 1 to 3 of
-section 6, where the transistors read -78 dB.
+The model does not hold the transistors' distortion below clipping or
+the start-up circuits.
 
 The sweeps below are run through the model by `make model-sweeps`, with
 the tt parameters. Their tables are committed beside the plots
@@ -219,11 +227,12 @@ model_feedthrough_offset.csv).
 The core (huab_core) is drawn by one Magic script from the kit's own
 device generators and measures 250 x 422 um. From the bottom it holds
 the tail and bias diode, the interleaved poly loads, the input pair as a
-two-row common centroid, the interdigitated balancing pair with Kelvin
+two-row common centroid in an n-well on VDD, the interdigitated balancing pair with Kelvin
 taps to the MIM bottom plates, and the two mirrored arrays of sixteen
 25 x 25 um MIMs inside a dummy ring. It passes DRC and LVS in
 `signoff run signoff/huab_core.toml`, and every channel figure of
 section 4 is simulated with its extracted netlist. The other blocks are
-not drawn.
+not drawn. The gain stage's own nets and its mirror network carry
+estimated wire loads.
 
 .. image:: huab_core_layout.png

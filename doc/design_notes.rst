@@ -38,6 +38,23 @@ sigma of 237 uV. The 1 x 85 um poly loads have a sheet mismatch of
 as much as the input pair. Loads of 2 x 170 um (four times the area, the
 same value) cut the residual sigma to 185 uV and gave -66.1 dB.
 
+1.4 Pair Vsd at fs, 85 C, 1.62 V
+--------------------------------
+
+With slow NMOS and fast PMOS at 85 C and 1.62 V, resistors high, the lvt
+pair's Vsg fell to about 0.15 V and its drains at I*RL of 0.67 V left it
+0.21 V of Vsd. Its output conductance then moved with the swing, and any
+difference between the two outputs' swings, from the gain stage load or
+from mismatch, became second harmonic. With the 600 kohm input resistors
+of the first attempt in 2.6, the preamplifier's output held -66.3 dBc of
+it in the worst of 30 schematic samples. The pair's n-well moved from the
+tail to VDD. The body effect lifts |Vth| by up to 0.15 V where the tail
+has room, and little at slow_cold, where it has not. Vsd is now 0.36 V
+at the crossing, and the tail keeps 0.24 V at slow_cold (0.30 V before).
+In the same runs the second harmonic fell to -84.1 dBc worst of 30, and
+psr with mismatch off moved by less than 0.2 dB at tt and slow_cold,
+since VDD reaches the pair's body only in common mode.
+
 2. Gain stage
 =============
 
@@ -77,6 +94,36 @@ The first gainfb tied its 39 poly bodies to GND, a global node, because the
 cell had no ground pin. That joins the bodies to ground only by name, which
 a layout check of the cell would not see. gainfb now has a VSS port, and the
 bodies sit on it.
+
+2.6 Unequal load on the preamplifier outputs
+--------------------------------------------
+
+A single-ended difference amplifier loads its two inputs unequally: OUTN
+drives one input resistor into a virtual ground that follows OUTP, and
+OUTP sees the long divider to VCM. The preamplifier outputs therefore
+carried a carrier common mode of about 9% of the differential signal,
+and at fs, 85 C, 1.62 V its second harmonic set THD (-61.1 dBc without
+mismatch, extracted core). Three fixes were tried, each at that crossing.
+
+1. Input resistors four times longer (600 kohm) cut the imbalance of the
+   loads fourfold, and THD reached -61.8 dBc worst of 30 samples, but the
+   resistors' own noise took the channel to 16.8 nV/rtHz at tt.
+2. A second gainamp as an inverter about VCM drove the reference end of
+   gainfb, which makes both inputs virtual grounds at the preamplifier's
+   common mode. THD was -74.9 dBc, but the gain loop now also closed
+   through the inverter, and the phase margins fell to 5 to 17 degrees
+   (-28 degrees at fast_hot with the reference side's lead capacitor).
+3. A second copy of gainfb with OUTP and OUTN swapped, closed by a
+   quarter-current copy of gainamp (gainreplica) whose output is not used.
+   Each preamplifier output then sees one input resistor into a virtual
+   ground that follows the other output, and the two loops are separate.
+   THD was -72.6 dBc worst of 30, the margins 78 to 117 degrees, and the
+   noise 12.2 nV/rtHz at tt.
+
+The third was taken. gainreplica has no reference diode of its own and
+takes its gates from gainamp's IBN, so it adds 12 uA. The heavier load on
+OUTP lowers the preamplifier's loaded gain to 17.8 dB at tt, and gainfb's
+ratio went from 23.5 to 26.5.
 
 3. Balance loop transconductor and gate common mode
 ===================================================
@@ -216,6 +263,33 @@ xschem wrote the netlist but exited with code 10 when a symbol's pin
 directions differed from the schematic's ipin and opin. The build treats
 that as an error, and every symbol now matches its schematic.
 
+5.6 Output into a switched sampling capacitor
+---------------------------------------------
+
+Every bench loaded VOUT with a fixed 2 pF, while the converter's sampling
+capacitor is switched and arrives each period reset. The sampled bench
+tracks VOUT onto 2 pF eight times per carrier period, resetting the
+capacitor to VSS before each 2.6 us track phase, which pulls VOUT to about
+0.08 V. The Miller stage recovers within about 1.5 us. The gate is made of
+low-threshold devices, because a gate of standard devices conducted too
+weakly in mid-swing at 1.62 V and -20 C and lagged by 2.5 mV. The held
+value is read at the end of the track phase, so the charge injection of
+the bench's own gate, an error of the converter, is not counted. A
+reading in the hold phase with a standard-device gate gave -53 dBc at
+slow_cold. The THD of the held values depends on where the samples fall
+on the carrier. The bench fixes one phase, and other phases moved
+slow_cold between -72 and -78 dBc.
+
+5.7 Supply term of the noise table
+----------------------------------
+
+The noise table's supply row took psr with mismatch off (-77.9 dB,
+1.27 nV/rtHz at tt), while the row that holds psr is the worst of 30
+samples. `make noise-table` now runs the psr bench's 30 samples at tt at
+both imbalance signs, and the table takes the worst sample. Each sample's
+corner, supply, temperature, imbalance and seed are checked against the
+noise run.
+
 6. Core layout
 ==============
 
@@ -305,6 +379,31 @@ only 0.1 to 0.25 fF per um. The planted slip is now an n-well shield under
 a GB riser whose taps are tied to GB instead of VBR, which adds 0.21 pF to
 VSS and fails psr_balanced by 2.8 to 4.1 dB at +1%.
 
+6.11 Operating point of the core_noise fixture
+----------------------------------------------
+
+The core_noise bench fed both preamplifier outputs through 137 kohm from
+a 0.9 V summing node, where the channel's gain stage presents one input
+resistor into a virtual ground on one side and 3.35 Mohm to VCM on the
+other. It pushed about 2.5 uA into each output, so the core was tested at
+a higher output common mode than in the channel. The fixture now holds
+both gainfb input networks as res_high_po resistors, with an ideal copy
+of each SP on its SN in place of the virtual short. Its lengths are
+parameters at the top of the deck. The tail bias was a fixed 5 uA, while
+the constant-gm core gives 3.9 uA at slow_cold and 6.6 uA at fast_hot. It
+is now a PTAT voltage across a resistor the size of R3. The output common
+mode and the pair current agree with the gain bench within 2.2% at the
+three corners.
+
+6.12 Pair well tie
+------------------
+
+Moving the pair's n-well to VDD (1.4) needs a VDD path into the input
+rows. Each row has a metal2 well bar 8 um above its tail bar, which the
+ring columns reach by metal1 stubs, and a metal4 riser at the left edge
+carries it down to the tail's VDD bar. The row ends' dummy fingers moved
+to the well bar too, so they are shorted devices on VDD.
+
 7. Crossings
 ============
 
@@ -333,13 +432,14 @@ preamplifier then limits (7.3).
 7.3 Preamplifier second harmonic from the one-sided load
 --------------------------------------------------------
 
-Only OUTN sees gainfb's input resistor into a virtual ground, so the
-preamplifier outputs carry a common-mode swing at the carrier. At fs,
-85 C, 1.62 V the pair has 0.23 V of Vsd and this gives -64.8 dBc of H2. A
+Only OUTN saw gainfb's input resistor into a virtual ground, so the
+preamplifier outputs carried a common-mode swing at the carrier. At fs,
+85 C, 1.62 V the pair had 0.23 V of Vsd and this gave -64.8 dBc of H2. A
 probe copy with the same load mirrored onto OUTP gave -94.9 dBc. Doubling
 gainfb's input resistors cost 48 degrees of gain loop margin and brought
-the noise to 13.4 nV/rtHz, so it was not taken. This case is still open
-(signoff/pending).
+the noise to 13.4 nV/rtHz, so it was not taken. The mirror network of 2.6
+and the pair's n-well on VDD (1.4) now close this case, and the row
+thd_mismatch_fs_hot_low_supply holds it (signoff/huab_crossings.toml).
 
 7.4 Gate common-mode loop margin at sf, -20 C
 ---------------------------------------------
@@ -370,22 +470,60 @@ reshuffles the draws of every cell after it. A sample number in two
 versions of the netlist is not the same die, so versions are compared by
 their spread and worst case.
 
+7.7 Output top at fs, 85 C, 1.62 V with resistors high
+------------------------------------------------------
+
+With the preamplifier fixed (1.4, 2.6), the worst of 30 samples at fs,
+85 C, 1.62 V, resistors and capacitors high, was -63.5 dBc on the
+extracted core. Those samples held VOUT at 0.94 to 0.97 V with a 0.45 V
+peak, so the output reached 1.41 V, where gainamp's self-cascode load
+leaves the linear range. VCM was 0.90 V there, 65 mV above the middle of
+the output range. R4 in the VCM reference went from 52 to 40 um, which
+puts VCM at 0.81 to 0.84 V over the three corners and that crossing, and
+gave -68.3 dBc worst of 30. At 34 um the worst sample ran into the
+bottom of the range instead (-64.2 dBc).
+
 8. Real-number model
 ====================
 
-8.1 Square-law drain dependence of the balancing pair
------------------------------------------------------
+8.1 Balancing pair law and supply feedthrough
+---------------------------------------------
 
-The first model took the balancing devices as square-law triode devices,
-id = beta (vov vsd - vsd^2 / 2), fitted at three gate voltages. It put the
-supply feedthrough at ±1% at -72.7 dB at tt, above the -77.9 dB of the
-transistors, because the vsd^2 term makes the small-signal resistance
-differ from Vsd/Id on both sides. The block run now also draws 0.4 mA
-more from each drain, which moves Vsd alone, and the fit takes the factor
-k of that term as a third parameter. It comes to -0.02 at tt, 0.15 at
-slow_cold and 0.02 at fast_hot, so the triode residual is small, and the
-model's feedthrough at ±1% falls to -94 dB. The remaining paths around
-the bridge are not in the model.
+At 1% imbalance the two balancing devices sit near 0.28 V and 0.10 V of
+overdrive, and the weak one is in moderate inversion. A square-law fit of
+beta, Vth and k through nine large-signal points could not give both
+sides' conductance and slope. Its k was set by differences of a few
+tenths of a percent in Id/Vsd and came to -0.02 to 0.15, and the model put
+the feedthrough at 1% at -94 dB where the psr bench with mismatch off
+gives -78 dB.
+
+A balanced-pair run at tt with the gates held splits the transistors'
+-78 dB into three terms, per volt of ripple at the input, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Term
+     - Share of input ripple
+   * - Triode term, VBR ripple with Vsg held
+     - 1.75e-4
+   * - Ripple on Vsg
+     - -3.6e-5
+   * - Residual imbalance left by the loop's finite gain
+     - -1.4e-5
+
+The preamplifier's common-mode and supply conversion is below 1e-6. The
+model now uses id = beta (Veff - k Vsd / 2) Vsd with
+Veff = s ln(1 + exp((Vsg - Vth) / s)). The core bench balances the bridge
+with an ideal servo and gives each side's Id, Vsd, gm and rds. k is taken
+on the weak side from Id/Vsd - 1/rds, which is 4.5% of Id/Vsd there, so it
+is well conditioned, and beta, Vth and s then give both sides' Id and the
+weak side's gm exactly (s = 68 mV and k = 0.68 at tt). The gates bench
+gives each gate's in-phase Vsg ripple, 5.3e-4 of the supply ripple on the
+strong side and 7.4e-4 on the weak side, and the model carries that share
+and its slope in Vsg. Its feedthrough is within 0.6 dB of the psr bench at
+the three corners (row model_feedthrough).
 
 8.2 Preamplifier compression measured through a clipped gain stage
 ------------------------------------------------------------------
@@ -401,13 +539,58 @@ preamplifier is linear and the output clips at the rails.
 8.3 Model loop faster than the transistors
 ------------------------------------------
 
-The model's crossover, taken from the time constant of its loop after a
-1e-4 imbalance step, reads 135 Hz at tt where the loop bench reads 113 Hz
-on transistors. The DC loop gain computed from the model's tt parameters
-(47 dB) is close to the loop bench's 46 dB, so the difference is not
-in the loop's DC terms. It is not resolved. The model is fast,
-so the model_crossover row is on the safe side of the transistors' own
-loop_crossover row.
+The model's crossover read 135 Hz against the loop bench's 113 Hz at tt.
+Two parameters were each about 10% high. The gate capacitance had been
+measured by driving gate A alone, and half of that drive is common mode,
+which gatecm fights below about 3 kHz, so the gate read 21.2 pF at 1 kHz
+against 23.3 pF above 10 kHz. The gates bench now measures loopgm's
+current and the capacitance it charges with a differential injection at
+100 Hz. The square-law fit also overstated the weak side's gm·rds by 16%
+(8.1). The model's crossover is now within 2.3% of the loop bench at the
+three corners (row model_crossover_match).
+
+8.4 Model parameters from block runs
+------------------------------------
+
+The preamplifier's and the gain stage's gains were measured inside the
+whole channel with the gates held, so the model's gain matched the
+channel's by construction (0.0034 dB) whatever the blocks did. Each
+parameter now comes from a run of its own block at the same corner, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Bench
+     - Blocks and load
+     - Parameters
+   * - core
+     - Preamplifier and balancing pair, gainstage and 2 pF as load, gates
+       on an ideal servo referred to VBR
+     - Preamplifier gain and pole, pair law, common-mode and supply terms
+   * - gain_stage
+     - gainstage driven differentially at the core's output common mode,
+       into 2 pF
+     - Gain, pole, output range
+   * - gates
+     - loopgm and gatecm on the core's gates, inputs from an ideal servo
+     - gm, gate capacitance, supply share, gatecm conductance
+   * - loopgm
+     - loopgm with its controls held
+     - Current range, gate range, output conductance
+
+Each stage's gain is taken at 22 kHz. The model command runs the channel's
+gain and psr at plus and minus 1% on the top level, and the loop bench's
+injection, and compares the model with them. A slip at the top level,
+gainstage's bias lead joined to ipre, moves the channel's gain by 14.6 dB
+and leaves every block run unchanged, and model_gain fails on it
+(tests/faults/gain_stage_bias_on_preamp.patch).
+
+One fault in the model's gate update was found on the way. gatecm's pull
+on the gate mean was taken from the present step's VBR, which added dt G/C
+(8e-4) of every VBR step to the gates, more than the supply share itself.
+The pull now uses the last step's VBR.
 
 9. Datasheet curves
 ===================

@@ -218,9 +218,10 @@ unset unit(mim_side) unit(mim_end) unit(mim_corner)
 # ============================================================================
 # Input pair
 # ============================================================================
-# Cells of nine 69.5/2 fingers, each in its own tap ring on the tail net,
-# rings shared between neighbours. Row 1 lies above the channel that carries
-# INP and INN, row 2 below it.
+# Cells of nine 69.5/2 fingers, each in its own tap ring on VDD, rings
+# shared between neighbours. Row 1 lies above the channel that carries INP
+# and INN, row 2 below it. The n-well is on VDD rather than the tail, so the
+# body effect lifts the sources and gives the pair more Vsd at 85 C, 1.62 V.
 
 set in_ring       10.875
 set in_dummy_ring 2.86
@@ -234,6 +235,7 @@ set row_y [list [expr {$yc + 3.0 + $in_half_h}] [expr {$yc - 3.0 - $in_half_h}]]
 # Bars across each row, relative to the row centre
 set bar(A)    {18 22}
 set bar(tail) {-2 2}
+set bar(well) {8 11}
 set bar(B)    {-22 -18}
 
 # Risers outside the VSS ring
@@ -241,6 +243,7 @@ set riser(OUTN)       {-97.5 -96.0}
 set riser(OUTP)       {96.0 97.5}
 set riser(tail_left)  {-100.5 -99.0}
 set riser(tail_right) {99.0 100.5}
+set riser(well)       {-104.0 -102.5}
 
 # Channel buses
 set bus(INP) [list [expr {$yc + 0.5}] [expr {$yc + 1.7}]]
@@ -285,14 +288,14 @@ foreach name {A B D} { set count($name) 0 }
 foreach entry $in_cells {
     lassign $entry row letter x y
 
-    # dummies: gate, drains and source on the tail
+    # dummies: gate, drains and source on the well bar
     if {$letter eq "D"} {
         place $cell(input_dummy) "XIND[incr count(D)]" $x $y
         gate_bars $x $y 2.125
         rect m1 [expr {$x - 0.115}] [expr {$y + 34.7}] [expr {$x + 0.115}] [expr {$y + 35.0}]
         rect m1 [expr {$x - 0.115}] [expr {$y - 35.0}] [expr {$x + 0.115}] [expr {$y - 34.7}]
         foreach sx [list [expr {$x - 2.29}] $x [expr {$x + 2.29}]] {
-            stripe_via $sx $y $bar(tail)
+            stripe_via $sx $y $bar(well)
         }
         continue
     }
@@ -324,11 +327,11 @@ foreach entry $in_cells {
     lappend bus_span($net) $sx
 }
 
-# One n-well on the tail net over both rows and the channel
+# One n-well on VDD over both rows and the channel
 rect nwell [expr {$in_left - 0.265}] [expr {[lindex $row_y 1] - 35.845}] \
     [expr {$in_right + 0.265}] [expr {[lindex $row_y 0] + 35.845}]
 
-# Ring columns, where the tail bar ties each ring to the tail
+# Ring columns, where the well bar ties each ring to VDD
 set ring_x {}
 foreach entry $in_cells {
     lassign $entry row letter x y
@@ -350,10 +353,13 @@ foreach y $row_y {
     foreach side {tail_left tail_right} {
         stack 2 4 [lindex $riser($side) 0] [expr {$y + $b1}] [lindex $riser($side) 1] [expr {$y + $b2}]
     }
+    lassign $bar(well) b1 b2
+    rect m2 [lindex $riser(well) 0] [expr {$y + $b1}] [expr {$in_right + 0.5}] [expr {$y + $b2}]
+    stack 2 4 [lindex $riser(well) 0] [expr {$y + $b1}] [lindex $riser(well) 1] [expr {$y + $b2}]
     foreach rx $ring_x {
-        rect m1 [expr {$rx - 0.2}] [expr {$y - 1.6}] [expr {$rx + 0.2}] [expr {$y + 1.6}]
-        rect mcon [expr {$rx - 0.085}] [expr {$y - 1.5}] [expr {$rx + 0.085}] [expr {$y + 1.5}]
-        via via1 [expr {$rx - 0.13}] [expr {$y - 1.4}] [expr {$rx + 0.13}] [expr {$y + 1.4}]
+        rect m1 [expr {$rx - 0.2}] [expr {$y + $b1 - 0.1}] [expr {$rx + 0.2}] [expr {$y + $b2 + 0.1}]
+        rect mcon [expr {$rx - 0.085}] [expr {$y + $b1}] [expr {$rx + 0.085}] [expr {$y + $b2}]
+        via via1 [expr {$rx - 0.13}] [expr {$y + $b1 + 0.1}] [expr {$rx + 0.13}] [expr {$y + $b2 - 0.1}]
     }
 }
 
@@ -825,6 +831,12 @@ foreach side {tail_left tail_right} {
     lassign $riser($side) r1 r2
     rect m4 $r1 [lindex $tail_bar(drain) 0] $r2 [expr {[lindex $row_y 0] + [lindex $bar(tail) 1]}]
 }
+
+# Well riser from the VDD source bar up to the upper row
+lassign $riser(well) r1 r2
+lassign $tail_bar(VDD) b1 b2
+stack 2 4 $r1 $b1 $r2 $b2
+rect m4 $r1 $b1 $r2 [expr {[lindex $row_y 0] + [lindex $bar(well) 1]}]
 
 # VSS: the loads' guard ring up to the input pair's ring
 foreach sx {-29.9 29.9} {

@@ -11,32 +11,40 @@ module huab #(
     // ------------------------------------------------------------------------
     // Preamp and gain stage
     // ------------------------------------------------------------------------
-    parameter real PREAMP_GAIN        = 8.646,           // (OUTP - OUTN) / (INP - INN)
-    parameter real PREAMP_POLE_HZ     = 1.908e+06,
+    parameter real PREAMP_GAIN        = 7.579,           // (OUTP - OUTN) / (INP - INN), into the gain stage
+    parameter real PREAMP_POLE_HZ     = 3.472e+06,
+    parameter real PREAMP_CM_GAIN     = 9.09e-07,        // (OUTP - OUTN) per volt of input common mode
+    parameter real PREAMP_SUPPLY_GAIN = 3.188e-07,       // (OUTP - OUTN) per volt of VDD
+    parameter real INPUT_CM_V         = 0.8927,          // input common mode at balance
+    parameter real SUPPLY_V           = 1.8,             // VDD at which the two terms above are taken
     parameter real INPUT_OFFSET_V     = 0.0,             // added to INP - INN
-    parameter real GAIN_STAGE_GAIN    = 23.42,           // (VOUT - VCM) / (OUTP - OUTN)
-    parameter real GAIN_STAGE_POLE_HZ = 8.927e+05,
-    parameter real VCM_V              = 0.8666,
-    parameter real VOUT_LOW_V         = 0.03118,
-    parameter real VOUT_HEADROOM_V    = 0.001243,        // VDD less the highest VOUT
+    parameter real GAIN_STAGE_GAIN    = 26.40,           // (VOUT - VCM) / (OUTP - OUTN)
+    parameter real GAIN_STAGE_POLE_HZ = 8.182e+05,
+    parameter real VCM_V              = 0.8647,
+    parameter real VOUT_LOW_V         = 0.03932,
+    parameter real VOUT_HEADROOM_V    = 0.001017,        // VDD less the highest VOUT
 
     // ------------------------------------------------------------------------
-    // Balance loop
+    // Balance loop and gate nodes
     // ------------------------------------------------------------------------
-    parameter real LOOP_GM_S          = 2.855e-08,       // gate A current per (OUTP - OUTN)
+    parameter real LOOP_GM_S          = 2.844e-08,       // gate A current per (OUTP - OUTN)
     parameter real LOOP_CURRENT_A     = 2.525e-09,       // largest gate current
     parameter real GATE_LEAK_S        = 8.155e-11,       // loopgm output conductance
-    parameter real GATE_CAP_F         = 2.12e-11,
-    parameter real GATE_CM_VSG_V      = 1.008,           // VBR - VG_CM
+    parameter real GATE_CAP_F         = 2.332e-11,       // each gate, MIM and parasitics
+    parameter real GATE_SUPPLY_SHARE  = 6.369e-04,       // share of the gate capacitance not to VBR
+    parameter real GATE_SHARE_SLOPE_V = -1.164e-03,      // change of that share per volt of Vsg
+    parameter real GATE_CM_GM_S       = 7.601e-08,       // gatecm's pull on the gates' mean
+    parameter real GATE_CM_VSG_V      = 1.005,           // VBR less the gates' mean at balance
     parameter real GATE_LOW_V         = 0.04325,
     parameter real GATE_HEADROOM_V    = 0.09315,         // VDD less the highest gate
 
     // ------------------------------------------------------------------------
-    // Balancing pair, triode law, and the bridge branch it feeds
+    // Balancing pair and the bridge branch it feeds
     // ------------------------------------------------------------------------
-    parameter real PAIR_BETA_A_V2     = 0.5285,
-    parameter real PAIR_VTH_V         = 0.8034,
-    parameter real PAIR_VSD_FACTOR    = -0.01805,        // 1 for the square law
+    parameter real PAIR_BETA_A_V2     = 0.5681,
+    parameter real PAIR_VTH_V         = 0.8222,
+    parameter real PAIR_SMOOTHING_V   = 0.07248,         // s of the smoothed overdrive
+    parameter real PAIR_VSD_FACTOR    = 0.6675,          // k, 1 for the square law
     parameter real BRANCH_OHM         = 2000.0,
     parameter real BIAS_MIN_A         = 5e-6,            // IBIAS below this turns the channel off
 
@@ -62,28 +70,41 @@ module huab #(
 
     real preamp_out = 0.0;         // OUTP - OUTN
     real gain_stage_out = 0.0;     // VOUT - VCM before clipping
-    real vsg_difference = 0.0;     // Vsg(MPA) - Vsg(MPB), held by the MIMs
-    real vsg_a, vsg_b, gate_a, gate_b, gate_current;
-    real vsd_a, vsd_b;
+    real gate_mean = 0.0;          // (GA + GB) / 2
+    real gate_difference = 0.0;    // GA - GB
+    real vbr_previous = 0.0;
+    real vsg_a = GATE_CM_VSG_V;
+    real vsg_b = GATE_CM_VSG_V;
+    real preamp_target, gate_current, share_a, share_b, gate_a, gate_b, vsd_a, vsd_b;
     bit  powered;
+    bit  started = 0;
 
     // ------------------------------------------------------------------------
     // Balancing device into its branch
     // ------------------------------------------------------------------------
+    // Smoothed overdrive s ln(1 + exp((Vsg - Vth) / s)), which follows the
+    // device into moderate inversion.
+    function automatic real overdrive(input real vsg);
+        real x;
+        x = (vsg - PAIR_VTH_V) / PAIR_SMOOTHING_V;
+        if (x > 40.0)
+            return vsg - PAIR_VTH_V;
+        return PAIR_SMOOTHING_V * $ln(1.0 + $exp(x));
+    endfunction
+
     // Source-drain voltage of a triode PMOS feeding BRANCH_OHM from VBR:
-    // (VBR - Vsd) / R = beta ((Vsg - Vth) Vsd - k Vsd^2 / 2), smaller root.
+    // (VBR - Vsd) / R = beta (Veff - k Vsd / 2) Vsd, smaller root.
     function automatic real drain_drop(input real vbr, input real vsg);
-        real overdrive, a, b, discriminant;
-        overdrive = vsg - PAIR_VTH_V;
-        if (overdrive <= 0.0)
-            return vbr;
+        real a, b, c, discriminant;
         a = PAIR_BETA_A_V2 * PAIR_VSD_FACTOR;
-        b = PAIR_BETA_A_V2 * overdrive + 1.0 / BRANCH_OHM;
-        discriminant = b * b - 2.0 * a * vbr / BRANCH_OHM;
-        // Saturated: the drain current is beta Vov^2 / 2k
+        b = PAIR_BETA_A_V2 * overdrive(vsg) + 1.0 / BRANCH_OHM;
+        c = vbr / BRANCH_OHM;
+        discriminant = b * b - 2.0 * a * c;
+        // Saturated: the drain current is beta Veff^2 / 2k
         if (discriminant < 0.0)
-            return vbr - BRANCH_OHM * PAIR_BETA_A_V2 * overdrive * overdrive / (2.0 * PAIR_VSD_FACTOR);
-        return (b - $sqrt(discriminant)) / a;
+            return vbr - BRANCH_OHM * PAIR_BETA_A_V2 * overdrive(vsg) * overdrive(vsg)
+                / (2.0 * PAIR_VSD_FACTOR);
+        return 2.0 * c / (b + $sqrt(discriminant));
     endfunction
 
     function automatic real clip(input real value, input real low, input real high);
@@ -96,31 +117,49 @@ module huab #(
     always begin
         #(TIME_STEP_S * 1e9);
         powered = IBIAS >= BIAS_MIN_A && VDD - VSS > 0.0;
+        if (!started) begin
+            gate_mean = VBR - GATE_CM_VSG_V;
+            vbr_previous = VBR;
+            started = 1;
+        end
 
         if (!powered) begin
             preamp_out = 0.0;
             gain_stage_out = 0.0;
-            vsg_difference = 0.0;
+            gate_difference = 0.0;
+            gate_mean = VBR - GATE_CM_VSG_V;
         end else begin
             // signal path
-            preamp_out += PREAMP_ALPHA
-                * (PREAMP_GAIN * (INP - INN + INPUT_OFFSET_V) - preamp_out);
+            preamp_target = PREAMP_GAIN * (INP - INN + INPUT_OFFSET_V)
+                + PREAMP_CM_GAIN * ((INP + INN) / 2.0 - VSS - INPUT_CM_V)
+                + PREAMP_SUPPLY_GAIN * (VDD - VSS - SUPPLY_V);
+            preamp_out += PREAMP_ALPHA * (preamp_target - preamp_out);
             gain_stage_out += GAIN_STAGE_ALPHA
                 * (GAIN_STAGE_GAIN * preamp_out - gain_stage_out);
 
-            // Balance loop: loopgm charges the gate capacitors, and gatecm
-            // holds the gates' mean at VG_CM, which tracks VBR.
+            // Gates: the MIMs carry all but each gate's share of a VBR step
+            // onto it, gatecm pulls their mean back to VBR less
+            // GATE_CM_VSG_V, and loopgm charges their difference. The pull
+            // is taken from the last step's VBR, since the present one
+            // would add dt GATE_CM_GM_S / GATE_CAP_F of every step, more
+            // than the share itself.
+            share_a = GATE_SUPPLY_SHARE + GATE_SHARE_SLOPE_V * (vsg_a - GATE_CM_VSG_V);
+            share_b = GATE_SUPPLY_SHARE + GATE_SHARE_SLOPE_V * (vsg_b - GATE_CM_VSG_V);
+            gate_mean += (1.0 - (share_a + share_b) / 2.0) * (VBR - vbr_previous)
+                + TIME_STEP_S / GATE_CAP_F * GATE_CM_GM_S * (vbr_previous - GATE_CM_VSG_V - gate_mean);
             gate_current = LOOP_CURRENT_A * $tanh(LOOP_GM_S * preamp_out / LOOP_CURRENT_A);
-            vsg_difference -= TIME_STEP_S / GATE_CAP_F
-                * (2.0 * gate_current + GATE_LEAK_S * vsg_difference);
+            gate_difference += TIME_STEP_S / GATE_CAP_F
+                * (2.0 * gate_current - GATE_LEAK_S * gate_difference)
+                - (share_a - share_b) * (VBR - vbr_previous);
         end
+        vbr_previous = VBR;
 
         // gates within their range
-        gate_a = clip(VBR - GATE_CM_VSG_V - vsg_difference / 2.0, GATE_LOW_V, VDD - GATE_HEADROOM_V);
-        gate_b = clip(VBR - GATE_CM_VSG_V + vsg_difference / 2.0, GATE_LOW_V, VDD - GATE_HEADROOM_V);
+        gate_a = clip(gate_mean + gate_difference / 2.0, VSS + GATE_LOW_V, VDD - GATE_HEADROOM_V);
+        gate_b = clip(gate_mean - gate_difference / 2.0, VSS + GATE_LOW_V, VDD - GATE_HEADROOM_V);
+        gate_difference = gate_a - gate_b;
         vsg_a = VBR - gate_a;
         vsg_b = VBR - gate_b;
-        vsg_difference = vsg_a - vsg_b;
 
         // outputs
         vsd_a = drain_drop(VBR - VSS, vsg_a);

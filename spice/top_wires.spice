@@ -15,3 +15,12 @@ c_ilgm   ILGM     VSS  80f
 c_igcm   IGCM     VSS  80f
 c_vgcm   VG_CM    VSS  50f
 .ends top_wires
+
+* Nets inside gainstage, between the amplifiers and their networks
+.subckt gain_wires VSS SUM_P SUM_N MIRROR_P MIRROR_N MIRROR_OUT
+c_sum_p       SUM_P       VSS  20f
+c_sum_n       SUM_N       VSS  20f
+c_mirror_p    MIRROR_P    VSS  20f
+c_mirror_n    MIRROR_N    VSS  20f
+c_mirror_out  MIRROR_OUT  VSS  30f
+.ends gain_wires

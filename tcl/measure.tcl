@@ -6,7 +6,8 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_data fourier thd_dbc settle_time loop_margins unwrapped_phases \
-        tian_loop injection_loop magnitude_at least
+        tian_loop injection_loop magnitude_at least value_at falling_edges held_samples \
+        sample_fourier sample_thd_dbc largest_magnitude
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -128,6 +129,148 @@ proc measure::thd_dbc {times values f0 from to {harmonics {2 3 4 5}}} {
         return -400.0
     }
     return [expr {10.0 * log10($sum) - 20.0 * log10($fundamental)}]
+}
+
+# ----------------------------------------------------------------------------
+# Sampled signals
+# ----------------------------------------------------------------------------
+# Linear interpolation of v at one time inside the data, by bisection on
+# the (rising) time points.
+proc measure::value_at {times values time} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "value_at needs equal lists of times and values"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time s lies outside the data ([lindex $times 0] to [lindex $times end] s)"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 <= $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Times at which the clock falls through the threshold, interpolated.
+proc measure::falling_edges {times clock threshold} {
+    if {[llength $times] != [llength $clock] || [llength $times] < 2} {
+        error "falling_edges needs equal lists of times and clock values"
+    }
+    set edges {}
+    set previous {}
+    foreach t $times v $clock {
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            if {$v0 >= $threshold && $v < $threshold} {
+                lappend edges [expr {$t0 + ($t - $t0) * ($v0 - $threshold) / ($v0 - $v)}]
+            }
+        }
+        set previous [list $t $v]
+    }
+    return $edges
+}
+
+# Values on a sampling capacitor read at a fixed offset from each falling
+# edge of its track clock, before the edge (end of track) or after it (in
+# the hold phase). Returns {time value} pairs at the reading times, in time
+# order, for every edge whose reading lies inside the data.
+proc measure::held_samples {times clock values threshold offset} {
+    if {[llength $times] != [llength $values]} {
+        error "held_samples needs equal lists of times and values"
+    }
+    set samples {}
+    foreach edge [falling_edges $times $clock $threshold] {
+        set time [expr {$edge + $offset}]
+        if {$time >= [lindex $times 0] && $time <= [lindex $times end]} {
+            lappend samples [list $time [value_at $times $values $time]]
+        }
+    }
+    return $samples
+}
+
+# Amplitude and phase (degrees, cosine reference) of harmonic k of f0 in
+# uniform samples that span a whole number of periods. A harmonic at or
+# above half the sample rate cannot be told from its alias, so it fails.
+proc measure::sample_fourier {times values f0 k} {
+    variable pi
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 4} {
+        error "sample_fourier needs equal lists of at least four samples"
+    }
+    if {$f0 <= 0 || $k < 1} {
+        error "sample_fourier needs f0 > 0 and k >= 1"
+    }
+    set spacing [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    set previous {}
+    foreach time $times {
+        if {$previous ne {} && abs($time - $previous - $spacing) > 0.01 * $spacing} {
+            error "the samples are not evenly spaced (step [expr {$time - $previous}] s against $spacing s)"
+        }
+        set previous $time
+    }
+    set periods [expr {$count * $spacing * $f0}]
+    if {abs($periods - round($periods)) > 1e-3 * $periods || round($periods) < 1} {
+        error "the samples span [format %.4f $periods] periods, not a whole number"
+    }
+    if {2 * $k * $periods >= $count} {
+        error "harmonic $k of $f0 Hz is not below half the sample rate"
+    }
+    set omega [expr {2.0 * $pi * $f0 * $k}]
+    set cosine 0.0
+    set sine 0.0
+    foreach time $times value $values {
+        set cosine [expr {$cosine + $value * cos($omega * $time)}]
+        set sine [expr {$sine + $value * sin($omega * $time)}]
+    }
+    set a [expr {2.0 * $cosine / $count}]
+    set b [expr {2.0 * $sine / $count}]
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / $pi}]]
+}
+
+# THD in dBc of uniform samples over the given harmonics.
+proc measure::sample_thd_dbc {times values f0 harmonics} {
+    set fundamental [lindex [sample_fourier $times $values $f0 1] 0]
+    if {$fundamental <= 0} {
+        error "the fundamental is zero, so THD is undefined"
+    }
+    set sum 0.0
+    foreach k $harmonics {
+        set amplitude [lindex [sample_fourier $times $values $f0 $k] 0]
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    if {$sum <= 0} {
+        return -400.0
+    }
+    return [expr {10.0 * log10($sum) - 20.0 * log10($fundamental)}]
+}
+
+# The value of largest magnitude, sign kept, the worst error of a list.
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "no values to choose from"
+    }
+    set largest [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs($value)}}]} {
+            error "'$value' is not a number"
+        }
+        if {abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
 }
 
 # ----------------------------------------------------------------------------

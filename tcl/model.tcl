@@ -97,6 +97,14 @@ proc model::check_log {text name} {
     }
 }
 
+# Composes a deck from its folder into the run folder, runs it and
+# returns its printed values.
+proc model::block {deck values} {
+    set output [file join $::env(SIGNOFF_DIR) [file tail $deck]]
+    compose $deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $values $output
+    printed [simulate $output]
+}
+
 # ----------------------------------------------------------------------------
 # Printed values
 # ----------------------------------------------------------------------------
@@ -155,71 +163,125 @@ proc model::single_pole {frequencies reals imaginaries} {
     error "single_pole: the response never falls 3 dB below its first point"
 }
 
-# Triode law through points {vsg vsd id}: the large-signal conductance
-# id/vsd = beta (vsg - vth - k vsd/2), fitted by least squares. k is 1 for
-# the square law. Returns {beta vth k}.
-proc model::triode_fit {points} {
-    if {[llength $points] < 3} {
-        error "triode_fit needs at least three points"
+# Gain of a one-pole section with the given pole whose magnitude equals the
+# response's at f, signed by the response's real part at its first point.
+# Each stage's gain is taken at the carrier rather than at 1 kHz, since the
+# gain stage's response need not be flat below its pole.
+proc model::matched_gain {frequencies reals imaginaries pole f} {
+    if {[llength $frequencies] < 2 || [llength $reals] != [llength $frequencies]
+            || [llength $imaginaries] != [llength $frequencies]} {
+        error "matched_gain needs equal lists of at least two points"
     }
-    set rows {}
-    foreach point $points {
-        lassign $point vsg vsd id
-        if {$vsd <= 0 || $id <= 0} {
-            error "triode_fit: point {$point} is not a conducting PMOS"
-        }
-        lappend rows [list $vsg $vsd 1.0 [expr {$id / $vsd}]]
+    if {$pole <= 0} {
+        error "matched_gain: the pole must be positive"
     }
-    lassign [least_squares $rows] a b c
-    if {$a <= 0} {
-        error "triode_fit: the conductance does not rise with Vsg"
+    set magnitudes {}
+    foreach re $reals im $imaginaries {
+        lappend magnitudes [expr {hypot($re, $im)}]
     }
-    return [list $a [expr {-$c / $a}] [expr {-2.0 * $b / $a}]]
+    set sign [expr {[lindex $reals 0] < 0 ? -1.0 : 1.0}]
+    expr {$sign * [value_at $frequencies $magnitudes $f] * hypot(1.0, $f / $pole)}
 }
 
-# Least squares of y = sum of c_i x_i over rows {x_1 .. x_n y}, by the
-# normal equations and Gaussian elimination with partial pivoting.
-proc model::least_squares {rows} {
-    set n [expr {[llength [lindex $rows 0]] - 1}]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j <= $n} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+# Balancing pair law id = beta (veff - k vsd / 2) vsd, with the smoothed
+# overdrive veff = s ln(1 + exp((vsg - vth) / s)), from the two sides of
+# the balanced pair, each {vsg vsd id gm rds} with gm and rds small-signal.
+# Returns {beta vth s k}.
+#
+# The two sides sit at about 0.28 V and 0.10 V of smoothed overdrive, where
+# a square law cannot give both conductances and slopes, so s is fitted as
+# well. k comes from id/vsd - 1/rds = beta k vsd / 2 on the weak side,
+# whose larger vsd conditions it and which carries the triode term of the
+# supply feedthrough at either sign of imbalance. beta, vth and s then give
+# both sides' id exactly, since the balance point sets that term too, and
+# the weak side's gm exactly, since that side carries most of the bridge's
+# slope. The strong side's gm and rds are left over.
+proc model::pair_fit {sides} {
+    if {[llength $sides] != 2} {
+        error "pair_fit needs the two sides of the pair"
+    }
+    set points {}
+    foreach side $sides {
+        if {[llength $side] != 5} {
+            error "pair_fit: side {$side} is not {vsg vsd id gm rds}"
+        }
+        foreach number $side {
+            if {![string is double -strict $number]} {
+                error "pair_fit: '$number' is not a number"
             }
-            set normal($i,$j) $sum
+        }
+        lassign $side vsg vsd id gm rds
+        if {$vsd <= 0 || $id <= 0 || $gm <= 0 || $rds <= 0} {
+            error "pair_fit: side {$side} is not a conducting PMOS in triode"
+        }
+        lappend points $side
+    }
+    lassign [lsort -real -decreasing -index 0 $points] strong_side weak_side
+    if {[lindex $strong_side 0] == [lindex $weak_side 0]} {
+        error "pair_fit: both sides sit at one Vsg"
+    }
+    lassign $weak_side vsg vsd id gm rds
+    set beta_k [expr {2.0 * ($id / $vsd - 1.0 / $rds) / $vsd}]
+
+    # beta veff (from id / vsd) and beta dveff/dvsg (from gm) of each side
+    foreach name {strong weak} side [list $strong_side $weak_side] {
+        lassign $side vsg vsd id gm
+        set $name [list $vsg [expr {$id / $vsd + $beta_k * $vsd / 2.0}] [expr {$gm / $vsd}]]
+    }
+    lassign $weak vsg_weak level_weak slope_weak
+
+    # s by bisection, where the weak side's law also gives the strong level
+    set low [expr {1e-6 * $level_weak / $slope_weak}]
+    set high [expr {$level_weak / $slope_weak * (1.0 - 1e-9)}]
+    if {[pair_excess $strong $weak $low] >= 0} {
+        error "pair_fit: the strong side conducts less than the weak side's slope extrapolates, so no smoothed threshold fits"
+    }
+    if {[pair_excess $strong $weak $high] <= 0} {
+        error "pair_fit: the strong side conducts too little for any smoothed threshold"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[pair_excess $strong $weak $middle] > 0} {
+            set high $middle
+        } else {
+            set low $middle
         }
     }
-    for {set column 0} {$column < $n} {incr column} {
-        set pivot $column
-        for {set i [expr {$column + 1}]} {$i < $n} {incr i} {
-            if {abs($normal($i,$column)) > abs($normal($pivot,$column))} {
-                set pivot $i
-            }
-        }
-        if {abs($normal($pivot,$column)) < 1e-300} {
-            error "least_squares: the points do not spread in every variable"
-        }
-        for {set j 0} {$j <= $n} {incr j} {
-            lassign [list $normal($column,$j) $normal($pivot,$j)] first second
-            set normal($column,$j) $second
-            set normal($pivot,$j) $first
-        }
-        for {set i 0} {$i < $n} {incr i} {
-            if {$i == $column} {
-                continue
-            }
-            set factor [expr {$normal($i,$column) / $normal($column,$column)}]
-            for {set j $column} {$j <= $n} {incr j} {
-                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($column,$j)}]
-            }
+    set s [expr {($low + $high) / 2.0}]
+    lassign [pair_weak_law $weak $s] beta vth
+    return [list $beta $vth $s [expr {$beta_k / $beta}]]
+}
+
+# beta and vth that give the weak side {vsg level slope} its level and
+# slope for smoothing voltage s. With x = (vsg - vth) / s, level / slope
+# = s ln(1 + e^x) (1 + e^-x), which rises with x from s.
+proc model::pair_weak_law {weak s} {
+    lassign $weak vsg level slope
+    set target [expr {$level / ($slope * $s)}]
+    set low -50.0
+    set high [expr {max(50.0, 2.0 * $target)}]
+    for {set step 0} {$step < 200} {incr step} {
+        set x [expr {($low + $high) / 2.0}]
+        set softplus [expr {$x > 30 ? $x : log(1.0 + exp($x))}]
+        if {$softplus * (1.0 + exp(-$x)) > $target} {
+            set high $x
+        } else {
+            set low $x
         }
     }
-    set result {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend result [expr {$normal($i,$n) / $normal($i,$i)}]
-    }
-    return $result
+    set x [expr {($low + $high) / 2.0}]
+    set beta [expr {$slope * (1.0 + exp(-$x))}]
+    return [list $beta [expr {$vsg - $s * $x}]]
+}
+
+# Strong side's level from the weak side's law with smoothing s, less its
+# own level.
+proc model::pair_excess {strong weak s} {
+    lassign [pair_weak_law $weak $s] beta vth
+    lassign $strong vsg level
+    set x [expr {($vsg - $vth) / $s}]
+    set veff [expr {$x > 40 ? $vsg - $vth : $s * log(1.0 + exp($x))}]
+    expr {$beta * $veff - $level}
 }
 
 # Least-squares slope of y against x over |x - centre| <= span.
@@ -340,6 +402,39 @@ proc model::time_constant {times values step_time} {
 }
 
 # ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+# Largest |model - reference| over pairs {model reference}.
+proc model::worst_difference {pairs} {
+    if {[llength $pairs] == 0} {
+        error "worst_difference: no pairs to compare"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "worst_difference: {$pair} is not a pair"
+        }
+        lassign $pair model reference
+        if {![string is double -strict $model] || ![string is double -strict $reference]} {
+            error "worst_difference: {$pair} is not a pair of numbers"
+        }
+        set worst [expr {max($worst, abs($model - $reference))}]
+    }
+    return $worst
+}
+
+# |model - reference| in percent of the reference.
+proc model::percent_error {model reference} {
+    if {![string is double -strict $model] || ![string is double -strict $reference]} {
+        error "percent_error: '$model' against '$reference' is not a pair of numbers"
+    }
+    if {$reference == 0} {
+        error "percent_error: the reference is zero"
+    }
+    expr {100.0 * abs($model - $reference) / abs($reference)}
+}
+
+# ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 proc model::write_parameters {parameters path} {
@@ -396,60 +491,73 @@ proc model::bench {} {
         }
     }
     set folder $::env(SIGNOFF_DIR)
-    set header $::env(SIGNOFF_HEADER)
-    set netlist $::env(SIGNOFF_NETLIST)
     set vdd $::env(SIGNOFF_VDD)
     set decks [file join $root benches model]
+    set imbalance 0.01
 
-    # channel on transistors
-    set deck [compose [file join $decks channel.sp] $header $netlist {imbalance 0.01} \
-        [file join $folder channel.sp]]
-    set channel [printed [simulate $deck]]
-    set channel_gain [value $channel gain_db]
+    # Transistor references: the channel's gain and supply rejection at
+    # both signs, and the loop bench's crossover
+    set channel [block [file join $decks channel.sp] [dict create imbalance $imbalance]]
+    set loop_deck [file join $root benches loop.sp]
+    block $loop_deck [dict create imbalance $imbalance]
+    set response [measure::read_data [file join $folder loop.out] {returned injected}]
+    set loop [measure::injection_loop [dict get $response returned] [dict get $response injected]]
+    set loop_fc [dict get [measure::loop_margins [dict get $response scale] $loop] fc]
 
-    # preamp, gain stage and balancing pair with the gates held
-    set deck [compose [file join $decks open_loop.sp] $header $netlist {} \
-        [file join $folder open_loop.sp]]
-    set open [printed [simulate $deck]]
-    set response [measure::read_data [file join $folder open_loop.out] \
-        {preamp_re preamp_im gain_stage_re gain_stage_im}]
+    # core into gainfb, and the balancing pair at balance
+    set core [block [file join $decks core.sp] [dict create imbalance $imbalance]]
+    set response [measure::read_data [file join $folder core.out] {preamp_re preamp_im}]
     lassign [single_pole [dict get $response scale] [dict get $response preamp_re] \
         [dict get $response preamp_im]] preamp_gain preamp_pole
+    set preamp_gain [matched_gain [dict get $response scale] [dict get $response preamp_re] \
+        [dict get $response preamp_im] $preamp_pole $carrier]
+    set sides {}
+    foreach side {a b} {
+        lappend sides [list [value $core vsg_$side] [value $core vsd_$side] [value $core id_$side] \
+            [value $core gm_$side] [value $core rds_$side]]
+    }
+    lassign [pair_fit $sides] beta vth smoothing vsd_factor
+    set out_cm [value $core out_cm_v]
+
+    # gain stage at the preamp's output common mode
+    set stage [block [file join $decks gain_stage.sp] [dict create out_cm $out_cm]]
+    set response [measure::read_data [file join $folder gain_stage.out] {gain_stage_re gain_stage_im}]
     lassign [single_pole [dict get $response scale] [dict get $response gain_stage_re] \
         [dict get $response gain_stage_im]] stage_gain stage_pole
-    set points {}
-    for {set index 0} {$index < 6} {incr index} {
-        foreach side {a b} {
-            lappend points [list [value $open vsg_$side $index] [value $open vsd_$side $index] \
-                [value $open id_$side $index]]
-        }
-    }
-    lassign [triode_fit $points] beta vth vsd_factor
-    set gate_cap [expr {-[value $open gate_cap]}]
-    if {$gate_cap <= 0} {
-        error "the gate capacitance reads [value $open gate_cap] F, not a capacitance"
-    }
-    set vout_low [value $open vout_limit 0]
-    set vout_high [value $open vout_limit 1]
+    set stage_gain [matched_gain [dict get $response scale] [dict get $response gain_stage_re] \
+        [dict get $response gain_stage_im] $stage_pole $carrier]
+    set vout_low [value $stage vout_limit 0]
+    set vout_high [value $stage vout_limit 1]
     if {$vout_low > $vout_high} {
         lassign [list $vout_high $vout_low] vout_low vout_high
     }
 
-    # loopgm at the channel's operating point
+    # loopgm into the gates, balanced by a servo in place of the preamp
+    set gates [block [file join $decks gates.sp] [dict create imbalance $imbalance out_cm $out_cm]]
+    set gate_cap [value $gates gate_cap]
+    if {$gate_cap <= 0} {
+        error "the gate capacitance reads $gate_cap F, not a capacitance"
+    }
+    set gate_mean [expr {([value $gates gate_a_v] + [value $gates gate_b_v]) / 2.0}]
+    set gate_share [expr {([value $gates gate_share_a] + [value $gates gate_share_b]) / 2.0}]
+    set gate_spread [expr {[value $gates gate_b_v] - [value $gates gate_a_v]}]
+    if {abs($gate_spread) < 1e-3} {
+        error "the gates bench's gates sit within 1 mV of each other, so the share has no slope"
+    }
+    set share_slope [expr {([value $gates gate_share_a] - [value $gates gate_share_b]) / $gate_spread}]
+
+    # loopgm's large-signal range at the same operating point
     set values [dict create \
-        out_cm  [value $channel out_cm_v] vg_cm [value $channel vg_cm_v] \
-        cmc     [value $channel cmc_v]    pdn   [value $channel pdn_v] \
-        boost_n [value $channel boost_n_v] ibn  [expr {abs([value $channel loopgm_bias_a])}]]
-    set deck [compose [file join $decks loopgm.sp] $header $netlist $values \
-        [file join $folder loopgm.sp]]
-    simulate $deck
+        out_cm  $out_cm                     vg_cm [value $gates vg_cm_v] \
+        cmc     [value $gates cmc_v]        pdn   [value $gates pdn_v] \
+        boost_n [value $gates boost_n_v]    ibn   [expr {abs([value $gates loopgm_bias_a])}]]
+    block [file join $decks loopgm.sp] $values
     set transfer [measure::read_data [file join $folder loopgm_transfer.out] {gate_a gate_b}]
     set differential {}
     foreach a [dict get $transfer gate_a] b [dict get $transfer gate_b] {
         lappend differential [expr {($a - $b) / 2.0}]
     }
     set inputs [dict get $transfer scale]
-    set loop_gm [slope_at $inputs $differential 0.0 0.01]
     set loop_current [expr {abs([value_at $inputs $differential 0.3] - [value_at $inputs $differential -0.3]) / 2.0}]
     set vg_cm [dict get $values vg_cm]
     set up [measure::read_data [file join $folder loopgm_up.out] {gate_a}]
@@ -463,20 +571,28 @@ proc model::bench {} {
     set parameters [dict create \
         PREAMP_GAIN        $preamp_gain \
         PREAMP_POLE_HZ     $preamp_pole \
+        PREAMP_CM_GAIN     [value $core preamp_cm] \
+        PREAMP_SUPPLY_GAIN [value $core preamp_supply] \
+        INPUT_CM_V         [value $core input_cm_v] \
+        SUPPLY_V           $vdd \
         GAIN_STAGE_GAIN    $stage_gain \
         GAIN_STAGE_POLE_HZ $stage_pole \
-        VCM_V              [value $open vcm_v] \
+        VCM_V              [value $stage vcm_v] \
         VOUT_LOW_V         $vout_low \
         VOUT_HEADROOM_V    [expr {$vdd - $vout_high}] \
-        LOOP_GM_S          $loop_gm \
+        LOOP_GM_S          [value $gates gate_gm] \
         LOOP_CURRENT_A     $loop_current \
         GATE_LEAK_S        [expr {max($gate_leak, 0.0)}] \
         GATE_CAP_F         $gate_cap \
-        GATE_CM_VSG_V      [expr {$vdd - $vg_cm}] \
+        GATE_SUPPLY_SHARE  $gate_share \
+        GATE_SHARE_SLOPE_V $share_slope \
+        GATE_CM_GM_S       [value $gates gate_cm_gm] \
+        GATE_CM_VSG_V      [expr {$vdd - $gate_mean}] \
         GATE_LOW_V         $gate_low \
         GATE_HEADROOM_V    [expr {$vdd - $gate_high}] \
         PAIR_BETA_A_V2     $beta \
         PAIR_VTH_V         $vth \
+        PAIR_SMOOTHING_V   $smoothing \
         PAIR_VSD_FACTOR    $vsd_factor]
     set parameters_file [file join $folder huab_parameters.svh]
     write_parameters $parameters $parameters_file
@@ -485,44 +601,57 @@ proc model::bench {} {
     # model figures
     set period [expr {1.0 / $carrier}]
     set gain_run [run $program $folder gain \
-        [dict create supply $vdd imbalance 0.01 carrier 1e-3 record_ms 18.9 stop_ms 20.1]]
+        [dict create supply $vdd imbalance $imbalance carrier 1e-3 record_ms 18.9 stop_ms 20.1]]
     set from 0.019
     set to [expr {$from + 22 * $period}]
     set model_gain [expr {20.0 * log10([carrier_amplitude $gain_run vout $from $to]
         / [carrier_amplitude $gain_run vin $from $to])}]
 
     set step_run [run $program $folder crossover \
-        [dict create supply $vdd imbalance 0.01 step_ms 20 step_imbalance 1e-4 record_ms 19.5 stop_ms 35]]
+        [dict create supply $vdd imbalance $imbalance step_ms 20 step_imbalance 1e-4 record_ms 19.5 stop_ms 35]]
     set tau [time_constant [dict get $step_run scale] [dict get $step_run preamp] 0.020]
     set crossover [expr {1.0 / (2.0 * $pi * $tau)}]
 
-    foreach sign {pos neg} imbalance {0.01 -0.01} {
+    set pairs {}
+    foreach sign {pos neg} factor {1 -1} index {0 1} {
         set ripple_run [run $program $folder feedthrough_$sign \
-            [dict create supply $vdd imbalance $imbalance ripple 1e-3 ripple_ms 20 record_ms 20.9 stop_ms 22.1]]
+            [dict create supply $vdd imbalance [expr {$factor * $imbalance}] ripple 1e-3 \
+                ripple_ms 20 record_ms 20.9 stop_ms 22.1]]
         set from 0.021
         set to [expr {$from + 22 * $period}]
         set feedthrough($sign) [expr {20.0 * log10([carrier_amplitude $ripple_run vout $from $to] / 1e-3)
             - $model_gain}]
+        set psr($sign) [value $channel psr_db $index]
+        lappend pairs [list $feedthrough($sign) $psr($sign)]
     }
+    set channel_gain [value $channel gain_db 0]
 
     puts [format "preamp_gain = %.6g" $preamp_gain]
     puts [format "preamp_pole_mhz = %.6g" [expr {$preamp_pole / 1e6}]]
     puts [format "gain_stage_gain = %.6g" $stage_gain]
     puts [format "gain_stage_pole_mhz = %.6g" [expr {$stage_pole / 1e6}]]
-    puts [format "loop_gm_ns = %.6g" [expr {$loop_gm * 1e9}]]
+    puts [format "loop_gm_ns = %.6g" [expr {[value $gates gate_gm] * 1e9}]]
     puts [format "loop_current_na = %.6g" [expr {$loop_current * 1e9}]]
     puts [format "gate_cap_pf = %.6g" [expr {$gate_cap * 1e12}]]
+    puts [format "gate_supply_share = %.6g" $gate_share]
+    puts [format "gate_share_slope = %.6g" $share_slope]
     puts [format "gate_range_low_v = %.6g" $gate_low]
     puts [format "gate_range_high_v = %.6g" $gate_high]
     puts [format "pair_beta = %.6g" $beta]
     puts [format "pair_vth_v = %.6g" $vth]
+    puts [format "pair_smoothing_mv = %.6g" [expr {$smoothing * 1e3}]]
     puts [format "pair_vsd_factor = %.6g" $vsd_factor]
     puts [format "channel_gain_db = %.6g" $channel_gain]
     puts [format "gain_db = %.6g" $model_gain]
     puts [format "gain_error_db = %.6g" [expr {abs($model_gain - $channel_gain)}]]
+    puts [format "loop_fc_hz = %.6g" $loop_fc]
     puts [format "fc_hz = %.6g" $crossover]
+    puts [format "fc_error_pct = %.6g" [percent_error $crossover $loop_fc]]
+    puts [format "psr_pos_db = %.6g" $psr(pos)]
+    puts [format "psr_neg_db = %.6g" $psr(neg)]
     puts [format "feedthrough_pos_db = %.6g" $feedthrough(pos)]
     puts [format "feedthrough_neg_db = %.6g" $feedthrough(neg)]
+    puts [format "feedthrough_error_db = %.6g" [worst_difference $pairs]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -7,7 +7,8 @@ package require Tcl 8.6
 namespace eval noise_budget {
     namespace export read_figures read_log_figures read_subckt classify_core \
         device_totals block_of thermal_density power_sum supply_term largest \
-        check_total check_noisy check_conditions budget write_table main
+        check_total check_noisy check_conditions psr_samples worst_run worst_psr budget \
+        write_table main
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     variable boltzmann     1.380649e-23
@@ -25,7 +26,7 @@ namespace eval noise_budget {
         pair       "Preamplifier pair"
         loads      "Preamplifier loads"
         tail       "Preamplifier tail"
-        gain       "Gain stage (gainamp, gainfb)"
+        gain       "Gain stage (gainamp, gainreplica, gainfb)"
         loop       "Balance loop (loopgm, gatecm)"
         bias       "Bias"
         dummies    "Core dummy devices"
@@ -135,6 +136,9 @@ proc noise_budget::run_conditions {path} {
                 dict set conditions param [string tolower $name] $value
             }
         }
+        if {[regexp -nocase {^\.option\s+.*\mseed\s*=\s*(\S+)} $line -> seed]} {
+            dict set conditions seed $seed
+        }
     }
     foreach name {imbalance mc_mm_switch} {
         if {![dict exists $conditions param $name]} {
@@ -144,9 +148,9 @@ proc noise_budget::run_conditions {path} {
     return $conditions
 }
 
-# The command that made a run folder (OUT/spec/BENCH/RUN). A bench with
-# mismatch rows leaves sample folders beside the nominal one unless it ran
-# with --samples 0.
+# The command that made a run folder (OUT/spec/BENCH/RUN), which may be a
+# sample folder. A bench with mismatch rows leaves sample folders beside the
+# nominal one unless it ran with --samples 0.
 proc noise_budget::run_command {folder bench corner {mismatch_rows 0}} {
     variable root
     set folder [file normalize $folder]
@@ -161,6 +165,9 @@ proc noise_budget::run_command {folder bench corner {mismatch_rows 0}} {
     }
     set command "signoff sim signoff/huab.toml $bench --corner $corner"
     set samples [glob -nocomplain -directory $bench_folder [file tail $folder]_sample_*]
+    if {[regexp {_sample_\d+$} [file tail $folder]]} {
+        lappend samples $folder
+    }
     if {$mismatch_rows && [llength $samples] == 0} {
         append command " --samples 0"
     }
@@ -402,22 +409,113 @@ proc noise_budget::check_noisy {core powers path} {
     }
 }
 
-# The supply term is only valid from a psr run in the noise run's
-# conditions, and the table claims no mismatch for both.
+# The supply term is only valid from psr runs at the noise run's corner,
+# supply and temperature, and at its imbalance or the opposite sign. A psr
+# run is either the nominal one or a mismatch sample, while the noise run
+# must be without mismatch.
 proc noise_budget::check_conditions {noise psr} {
     foreach key {corner vdd temp} {
         if {[dict get $psr $key] ne [dict get $noise $key]} {
             error "the psr run is at $key [dict get $psr $key], the noise run at [dict get $noise $key]"
         }
     }
-    if {[dict get $psr param imbalance] != [dict get $noise param imbalance]} {
+    if {abs([dict get $psr param imbalance]) != abs([dict get $noise param imbalance])} {
         error "the psr run is at imbalance [dict get $psr param imbalance], the noise run at [dict get $noise param imbalance]"
     }
-    foreach {run conditions} [list noise $noise psr $psr] {
-        if {[dict get $conditions param mc_mm_switch] != 0} {
-            error "the $run run is a mismatch sample"
+    if {[dict get $noise param mc_mm_switch] != 0} {
+        error "the noise run is a mismatch sample"
+    }
+    if {[dict get $psr param mc_mm_switch] ni {0 1}} {
+        error "the psr run has mc_mm_switch [dict get $psr param mc_mm_switch], neither nominal nor a mismatch sample"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Supply rejection samples
+# ----------------------------------------------------------------------------
+# Sample folders of one corner in a psr bench folder (OUT/spec/psr), as a
+# dict from folder to {imbalance IMBALANCE sample N}. Both imbalance signs
+# must hold the same samples, numbered from 1 without a gap.
+proc noise_budget::psr_samples {bench_folder corner} {
+    if {![file isdirectory $bench_folder]} {
+        error "no psr bench folder $bench_folder"
+    }
+    set samples [dict create]
+    set numbers [dict create]
+    foreach folder [lsort [glob -nocomplain -directory $bench_folder -types d ${corner}_imbalance_*_sample_*]] {
+        if {![regexp {_imbalance_([-+]?[0-9.eE+-]+)_sample_(\d+)$} [file tail $folder] -> imbalance sample]} {
+            error "$folder is not a sample folder of corner $corner"
+        }
+        dict set samples $folder [dict create imbalance $imbalance sample $sample]
+        dict lappend numbers $imbalance $sample
+    }
+    if {[dict size $samples] == 0} {
+        error "$bench_folder has no mismatch samples at $corner, so the psr bench ran with --samples 0"
+    }
+    set signs [lsort -real [dict keys $numbers]]
+    if {[llength $signs] != 2 || [lindex $signs 0] >= 0 || [lindex $signs 1] != -[lindex $signs 0]} {
+        error "$bench_folder holds samples at imbalance [join $signs {, }], not at one imbalance of each sign"
+    }
+
+    # Samples 1 to N at both signs
+    set expected {}
+    foreach imbalance $signs {
+        set list [lsort -integer [dict get $numbers $imbalance]]
+        set count [llength $list]
+        set whole {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend whole $index
+        }
+        if {$list ne $whole} {
+            error "$bench_folder: the samples at imbalance $imbalance are [join $list {, }], not 1 to $count"
+        }
+        if {$expected ne "" && $list ne $expected} {
+            error "$bench_folder holds [llength $expected] samples at imbalance [lindex $signs 0] and $count at $imbalance"
+        }
+        set expected $list
+    }
+    return $samples
+}
+
+# The run with the largest value, that is the least rejection
+proc noise_budget::worst_run {values} {
+    if {[dict size $values] == 0} {
+        error "no psr runs to compare"
+    }
+    set worst ""
+    dict for {run value} $values {
+        if {$worst eq "" || $value > [dict get $values $worst]} {
+            set worst $run
         }
     }
+    return $worst
+}
+
+# Every sample's psr_db, after its run conditions are checked. A sample
+# must have mismatch on and the seed of its own number, which is the draw
+# that sign-off makes without --seed.
+proc noise_budget::worst_psr {bench_folder noise_conditions} {
+    set samples [psr_samples $bench_folder [dict get $noise_conditions corner]]
+    set values [dict create]
+    dict for {folder sample} $samples {
+        set log [file join $folder run.log]
+        set conditions [run_conditions [file join $folder run.sp]]
+        check_conditions $noise_conditions $conditions
+        if {[dict get $conditions param mc_mm_switch] != 1} {
+            error "$folder is not a mismatch sample (mc_mm_switch [dict get $conditions param mc_mm_switch])"
+        }
+        if {![dict exists $conditions seed] || [dict get $conditions seed] ne [dict get $sample sample]} {
+            error "$folder is not sign-off's draw of sample [dict get $sample sample] (seed [expr {[dict exists $conditions seed] ? [dict get $conditions seed] : {none}}])"
+        }
+        if {[dict get $conditions param imbalance] != [dict get $sample imbalance]} {
+            error "$folder runs at imbalance [dict get $conditions param imbalance]"
+        }
+        dict set values $folder [figure [read_log_figures $log] psr_db $log]
+    }
+    set worst [worst_run $values]
+    set count [llength [lsort -unique [lmap {folder sample} $samples {dict get $sample sample}]]]
+    return [dict create folder $worst psr_db [dict get $values $worst] \
+        imbalance [dict get $samples $worst imbalance] sample [dict get $samples $worst sample] count $count]
 }
 
 # ----------------------------------------------------------------------------
@@ -491,11 +589,9 @@ proc noise_budget::budget {noise_folder psr_folder} {
             [expr {1e9 * $bridge}] [expr {1e9 * $gauges}] $gauge_kelvin]
     }
 
-    # Supply rejection run
-    set psr_log [file join $psr_folder run.log]
-    set psr_db [figure [read_log_figures $psr_log] psr_db $psr_log]
-    set psr_conditions [run_conditions [file join $psr_folder run.sp]]
-    check_conditions $noise_conditions $psr_conditions
+    # Worst supply rejection sample
+    set worst [worst_psr $psr_folder $noise_conditions]
+    set psr_db [dict get $worst psr_db]
     dict set powers supply [expr {[supply_term $supply_noise $psr_db] ** 2}]
 
     # Rows in table order
@@ -531,12 +627,13 @@ proc noise_budget::budget {noise_folder psr_folder} {
     return [dict create rows $rows total [expr {sqrt($grand)}] channel $channel vn_nv $vn_nv \
         largest [largest $densities] gain $gain gain_db $gain_db band $band \
         band_low [figure $figures band_low_hz $noise_file] band_high [figure $figures band_high_hz $noise_file] \
-        psr_db $psr_db supply_noise $supply_noise gauges $gauges \
+        psr_db $psr_db psr_imbalance [dict get $worst imbalance] psr_sample [dict get $worst sample] \
+        psr_samples [dict get $worst count] supply_noise $supply_noise gauges $gauges \
         corner [dict get $noise_conditions corner] vdd [dict get $noise_conditions vdd] \
         temp [dict get $noise_conditions temp] imbalance $imbalance \
         dummies $dummies unclassified $unclassified \
         noise_command [run_command $noise_folder noise [dict get $noise_conditions corner]] \
-        psr_command [run_command $psr_folder psr [dict get $psr_conditions corner] 1]]
+        psr_command [run_command [dict get $worst folder] psr [dict get $noise_conditions corner] 1]]
 }
 
 # ----------------------------------------------------------------------------
@@ -582,6 +679,9 @@ proc noise_budget::write_table {path budget} {
     set imbalance [format %+g%% [expr {100.0 * [dict get $budget imbalance]}]]
     set supply [format "%g uV/rtHz" [expr {1e6 * [dict get $budget supply_noise]}]]
     set psr [format %.2f [dict get $budget psr_db]]
+    set magnitude [expr {100.0 * abs([dict get $budget imbalance])}]
+    set worst_imbalance [format %+g%% [expr {100.0 * [dict get $budget psr_imbalance]}]]
+    set samples [dict get $budget psr_samples]
     set band [format "%g to %g kHz" [expr {[dict get $budget band_low] / 1e3}] [expr {[dict get $budget band_high] / 1e3}]]
     set conditions "[dict get $budget corner], [dict get $budget vdd] V, [dict get $budget temp] C"
 
@@ -591,7 +691,8 @@ proc noise_budget::write_table {path budget} {
     set text {}
     lappend text \
         ".. Generated file, do not edit. Written by tcl/noise_budget.tcl" \
-        "   (make noise-table) at $conditions, imbalance $imbalance, no mismatch," \
+        "   (make noise-table) at $conditions, imbalance $imbalance, no mismatch" \
+        "   in the noise run and the worst psr mismatch sample in the supply row," \
         "   with the core extracted from its layout, from these runs:" \
         "   $noise_command" \
         "   $psr_command" \
@@ -608,8 +709,10 @@ proc noise_budget::write_table {path budget} {
             mismatch."] \
         "" \
         [wrap "Supply noise is assumed white at $supply on VDD and VBR together.\
-            It reaches the input through the supply rejection of $psr dB\
-            measured at 22 kHz in the same conditions."] \
+            It reaches the input through the supply rejection at 22 kHz of the\
+            worst of $samples mismatch samples at each of +[format %g $magnitude]% and\
+            -[format %g $magnitude]% imbalance, $psr dB (sample [dict get $budget psr_sample]\
+            at $worst_imbalance), in the same corner, supply and temperature."] \
         ""
     lappend text \
         "The contribution of each block is given in the following table." \
@@ -623,7 +726,7 @@ proc noise_budget::write_table {path budget} {
     foreach row [dict get $budget rows] {
         lassign $row block label power
         if {$block eq "supply"} {
-            set label "Supply, $supply at $psr dB"
+            set label "Supply, $supply at $psr dB (worst mismatch sample)"
         }
         lappend text \
             "   * - $label" \
@@ -663,8 +766,9 @@ proc noise_budget::write_table {path budget} {
     lappend text \
         [wrap "The table is written by tcl/noise_budget.tcl from the two runs\
             below. The noise bench writes the band total of every noise source\
-            to noise_budget.out in its run folder, and the supply rejection is\
-            the psr bench's psr_db (VDD and VBR rippled together)."] \
+            to noise_budget.out in its run folder. The supply rejection is the\
+            largest psr_db (VDD and VBR rippled together) among the psr bench's\
+            mismatch samples, which run with sign-off's fixed seeds."] \
         "" \
         "::" \
         "" \
@@ -685,7 +789,7 @@ proc noise_budget::write_table {path budget} {
 
 proc noise_budget::main {arguments} {
     if {[llength $arguments] != 3} {
-        error "usage: tclsh tcl/noise_budget.tcl NOISE_RUN_FOLDER PSR_RUN_FOLDER OUTPUT_FILE"
+        error "usage: tclsh tcl/noise_budget.tcl NOISE_RUN_FOLDER PSR_BENCH_FOLDER OUTPUT_FILE"
     }
     lassign $arguments noise_folder psr_folder output
     set budget [budget $noise_folder $psr_folder]

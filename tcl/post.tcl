@@ -122,7 +122,7 @@ proc post_loop {folder} {
 
 proc post_stability {folder} {
     set margins {}
-    foreach loop {gain cm} {
+    foreach loop {gain mirror cm} {
         foreach setting {0 0.01 -0.01} {
             set run1 [measure::read_data [file join $folder ${loop}_run1_$setting] {v1 i1}]
             set run2 [measure::read_data [file join $folder ${loop}_run2_$setting] {v2 i2}]
@@ -138,6 +138,81 @@ proc post_stability {folder} {
     puts [format "pm_deg = %.6g" [measure::least $margins]]
 }
 
+# The held value is read 5 ns before the track clock starts to fall, at the
+# end of the track phase, so the charge injection of the bench's own gate
+# stays out of it. Eight samples per period resolve harmonics 2 and 3
+# only. The 4th lies at half the sample rate, and the 5th to 7th fold onto
+# the 3rd to 1st, as they do in the converter.
+proc post_sampled {folder {periods 8}} {
+    set data [measure::read_data [file join $folder sampled.out] {held track vout vin gate_a gate_b}]
+    set reference [measure::read_data [file join $folder reference.out] {vout}]
+    set times [dict get $data scale]
+    set clock [dict get $data track]
+    set threshold [expr {0.5 * ([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock])}]
+    set samples [measure::held_samples $times $clock [dict get $data held] $threshold -6e-9]
+    set count [expr {8 * $periods}]
+    if {[llength $samples] < $count} {
+        error "[llength $samples] held samples, fewer than the $count needed"
+    }
+
+    # last window inside both files
+    set span [expr {$periods / $::carrier}]
+    set end [expr {min([lindex $times end], [lindex [dict get $reference scale] end])}]
+    set first [expr {[llength $samples] - $count}]
+    while {$first >= 0 && [lindex $samples $first 0] + $span > $end} {
+        incr first -1
+    }
+    if {$first < 0} {
+        error "no $count held samples fit a window of $periods periods inside the data"
+    }
+
+    # gain and distortion of the held values
+    set instants {}
+    set held {}
+    foreach sample [lrange $samples $first [expr {$first + $count - 1}]] {
+        lassign $sample instant value
+        lappend instants $instant
+        lappend held $value
+    }
+    set from [lindex $instants 0]
+    set to [expr {$from + $span}]
+    set out [lindex [measure::sample_fourier $instants $held $::carrier 1] 0]
+    set in [lindex [measure::fourier $times [dict get $data vin] $::carrier 1 $from $to] 0]
+    puts [format "gain_db = %.6g" [expr {20.0 * log10($out / $in)}]]
+    puts [format "thd_dbc = %.6g" [measure::sample_thd_dbc $instants $held $::carrier {2 3}]]
+
+    # settling against the fixed load
+    set reference_times [dict get $reference scale]
+    set reference_vout [dict get $reference vout]
+    set errors {}
+    foreach instant $instants value $held {
+        lappend errors [expr {$value - [measure::value_at $reference_times $reference_vout $instant]}]
+    }
+    set fixed [lindex [measure::fourier $reference_times $reference_vout $::carrier 1 $from $to] 0]
+    puts [format "fixed_gain_db = %.6g" [expr {20.0 * log10($fixed / $in)}]]
+    puts [format "settle_error_mv = %.6g" [expr {1e3 * abs([measure::largest_magnitude $errors])}]]
+
+    # kickback depth and gate drift over the window
+    set lowest {}
+    set gates {gate_a {} gate_b {}}
+    foreach time $times vout [dict get $data vout] gate_a [dict get $data gate_a] gate_b [dict get $data gate_b] {
+        if {$time >= $from && $time <= $to} {
+            if {$lowest eq {} || $vout < $lowest} {
+                set lowest $vout
+            }
+            dict lappend gates gate_a $gate_a
+            dict lappend gates gate_b $gate_b
+        }
+    }
+    set drift 0.0
+    foreach {name values} $gates {
+        set swing [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        set drift [expr {max($drift, $swing)}]
+    }
+    puts [format "vout_lowest_v = %.6g" $lowest]
+    puts [format "gate_drift_uv = %.6g" [expr {1e6 * $drift}]]
+}
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -148,7 +223,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder $env(SIGNOFF_DIR)
     }
     if {$bench eq "" || $folder eq "" || [info commands post_$bench] eq ""} {
-        puts stderr "usage: tclsh post.tcl thd|function|startup|bias_start|loop|stability FOLDER"
+        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability FOLDER"
         exit 2
     }
     if {[catch {post_$bench $folder} message]} {

@@ -35,6 +35,16 @@ proc harmonic_signal {f0 components from to count} {
     return [list $times $values]
 }
 
+# Value at one time of the same sum of harmonics.
+proc harmonic_value {f0 components time} {
+    set value 0.0
+    foreach component $components {
+        lassign $component k amplitude phase
+        set value [expr {$value + $amplitude * cos(2.0 * $::pi * $k * $f0 * $time + $phase * $::pi / 180.0)}]
+    }
+    return $value
+}
+
 # Two-pole loop T = T0 / ((1 + j f/f1) (1 + j f/f2)) on a log grid.
 proc two_pole_loop {gain pole1 pole2 {sign 1}} {
     set frequencies {}
@@ -65,6 +75,66 @@ proc two_pole_answer {gain pole1 pole2} {
     }
     set margin [expr {180.0 - (atan($low / $pole1) + atan($low / $pole2)) * 180.0 / $::pi}]
     return [list $low $margin]
+}
+
+# Sample-and-hold files as the sampled bench writes them, 8 samples per
+# period of f0. The track clock is high from 0.2 to 0.5 of each sample
+# period, the capacitor holds until 0.8 and is then reset. The capacitor
+# lags the output by a settling error while it tracks and takes a 20 mV
+# step of charge injection when the gate opens. The gates step halfway
+# through, and VOUT dips at the start of the listed track phases.
+proc sample_and_hold_files {folder f0 components input lag periods {gate_steps {0 0}} {dips {}}} {
+    set period [expr {1.0 / (8 * $f0)}]
+    set step [expr {$period / 100}]
+    set sampled [open [file join $folder sampled.out] w]
+    set reference [open [file join $folder reference.out] w]
+    puts $sampled " time held track vout vin gate_a gate_b"
+    puts $reference " time vout"
+    set held 0.0
+    for {set index 0} {$index <= 800 * $periods} {incr index} {
+        set time [expr {$index * $step}]
+        set phase [expr {($index % 100) / 100.0}]
+        set vout [harmonic_value $f0 $components $time]
+        set vin [expr {$input * cos(2.0 * $::pi * $f0 * $time)}]
+        set loaded $vout
+        if {$phase == 0.21 && [dict exists $dips [expr {$index / 100}]]} {
+            set loaded [dict get $dips [expr {$index / 100}]]
+        }
+        set gate_a 0.7
+        set gate_b 0.88
+        if {$index >= 400 * $periods} {
+            set gate_a [expr {$gate_a + [lindex $gate_steps 0]}]
+            set gate_b [expr {$gate_b + [lindex $gate_steps 1]}]
+        }
+        if {$phase >= 0.21 && $phase <= 0.49} {
+            set clock 1.8
+        } elseif {$phase == 0.2 || $phase == 0.5} {
+            set clock 0.9
+        } else {
+            set clock 0.0
+        }
+        if {$phase > 0.2 && $phase <= 0.5} {
+            set held [expr {$vout + $lag}]
+        } elseif {$phase == 0.51} {
+            set held [expr {$held + 0.02}]
+        } elseif {$phase >= 0.8} {
+            set held 0.0
+        }
+        puts $sampled [format " %.12e %.9e %.3f %.9e %.9e %.9e %.9e" $time $held $clock $loaded $vin $gate_a $gate_b]
+        puts $reference [format " %.12e %.9e" $time $vout]
+    }
+    close $sampled
+    close $reference
+}
+
+# Runs the sampled post-processing on a folder and returns its figures.
+proc post_sampled_figures {folder} {
+    set output [exec tclsh [file join $::here .. tcl post.tcl] sampled $folder]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
 }
 
 # ----------------------------------------------------------------------------
@@ -135,6 +205,148 @@ test gain-1 {ratio of two fundamentals catches a factor of 2} -body {
     set in [lindex [measure::fourier $times $input 22e3 1 0 1e-3] 0]
     format %.3f [expr {20 * log10($out / $in)}]
 } -result 46.021
+
+# ----------------------------------------------------------------------------
+# Sampled output
+# ----------------------------------------------------------------------------
+
+test value-1 {linear interpolation between time points} -body {
+    list [format %.4f [measure::value_at {0 1e-6 3e-6} {0.0 1.0 -1.0} 0.25e-6]] \
+        [format %.4f [measure::value_at {0 1e-6 3e-6} {0.0 1.0 -1.0} 2.5e-6]]
+} -result {0.2500 -0.5000}
+
+test value-2 {a time outside the data fails} -body {
+    measure::value_at {0 1e-6 3e-6} {0.0 1.0 -1.0} 4e-6
+} -returnCodes error -match glob -result {*outside the data*}
+
+test held-1 {readings are taken at the falling edge, not the rising one} -body {
+    set times {}
+    set clock {}
+    set values {}
+    set held 0.0
+    for {set index 0} {$index <= 600} {incr index} {
+        set time [expr {$index * 5e-9}]
+        set phase [expr {$index % 200}]
+        set track [expr {$phase >= 20 && $phase <= 100 ? 1.8 : 0.0}]
+        if {$track > 0} {
+            set held [expr {$time * 1e6}]
+        } elseif {$phase == 101} {
+            set held [expr {$held + 0.25}]
+        } elseif {$phase >= 160} {
+            set held 0.0
+        }
+        lappend times $time
+        lappend clock $track
+        lappend values $held
+    }
+    set found {}
+    foreach offset {-10e-9 0.2e-6} {
+        foreach sample [measure::held_samples $times $clock $values 0.9 $offset] {
+            lassign $sample time value
+            lappend found [format "%.4f %.4f" [expr {$time * 1e6}] $value]
+        }
+    }
+    set found
+} -result {{0.4925 0.4925} {1.4925 1.4925} {2.4925 2.4925} {0.7025 0.7500} {1.7025 1.7500} {2.7025 2.7500}}
+
+test held-2 {readings outside the data are dropped} -body {
+    list [llength [measure::held_samples {0 1e-6 2e-6 3e-6 4e-6} {1.8 0 1.8 0 0} {0.1 0.2 0.3 0.4 0.5} 0.9 1.6e-6]] \
+        [llength [measure::held_samples {0 1e-6 2e-6 3e-6 4e-6} {1.8 0 1.8 0 0} {0.1 0.2 0.3 0.4 0.5} 0.9 -0.6e-6]]
+} -result {1 1}
+
+test sampled-fourier-1 {amplitude and phase at 8 samples per period} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index < 80} {incr index} {
+        set time [expr {2.8e-6 + $index / (8 * 22e3)}]
+        lappend times $time
+        lappend values [harmonic_value 22e3 {{0 0.87 0} {1 0.4 -90} {2 0.004 30}} $time]
+    }
+    set first [measure::sample_fourier $times $values 22e3 1]
+    set second [measure::sample_fourier $times $values 22e3 2]
+    list [format %.5f [lindex $first 0]] [format %.2f [lindex $first 1]] \
+        [format %.5f [lindex $second 0]] [format %.2f [lindex $second 1]] \
+        [format %.2f [measure::sample_thd_dbc $times $values 22e3 {2 3}]]
+} -result [list 0.40000 -90.00 0.00400 30.00 [format %.2f [expr {20 * log10(0.004 / 0.4)}]]]
+
+test sampled-fourier-2 {the 4th harmonic at half the sample rate fails} -body {
+    set times {}
+    for {set index 0} {$index < 80} {incr index} {
+        lappend times [expr {$index / (8 * 22e3)}]
+    }
+    measure::sample_fourier $times [lrepeat 80 1.0] 22e3 4
+} -returnCodes error -match glob -result {*not below half the sample rate}
+
+test sampled-fourier-3 {samples over part of a period fail} -body {
+    set times {}
+    for {set index 0} {$index < 79} {incr index} {
+        lappend times [expr {$index / (8 * 22e3)}]
+    }
+    measure::sample_fourier $times [lrepeat 79 1.0] 22e3 1
+} -returnCodes error -match glob -result {*not a whole number}
+
+test sampled-fourier-4 {unevenly spaced samples fail} -body {
+    set times {}
+    for {set index 0} {$index < 16} {incr index} {
+        lappend times [expr {($index + ($index == 5 ? 0.3 : 0.0)) / (8 * 22e3)}]
+    }
+    measure::sample_fourier $times [lrepeat 16 1.0] 22e3 1
+} -returnCodes error -match glob -result {*not evenly spaced*}
+
+test largest-1 {the error of largest magnitude is chosen in either order, sign kept} -body {
+    list [measure::largest_magnitude {-3.0 2.0}] [measure::largest_magnitude {2.0 -3.0}] \
+        [measure::largest_magnitude {3.0 -2.0}] [measure::largest_magnitude {-2.0 3.0}]
+} -result {-3.0 -3.0 3.0 3.0}
+
+test largest-2 {a garbled error fails} -body {
+    list [catch {measure::largest_magnitude {1.0 none}} first] $first \
+        [catch {measure::largest_magnitude {1.0 nan}} second] $second
+} -result {1 {'none' is not a number} 1 {'nan' is not a number}}
+
+test post-sampled-1 {gain, distortion and settling error of a known sample-and-hold} -body {
+    set folder [makeDirectory sampled_run]
+    sample_and_hold_files $folder 22e3 {{0 0.87 0} {1 0.4 0} {2 0.004 30} {3 0.002 -60}} 0.002 -1.5e-3 11
+    set figures [post_sampled_figures $folder]
+    list [format %.2f [dict get $figures gain_db]] [format %.2f [dict get $figures thd_dbc]] \
+        [format %.2f [dict get $figures fixed_gain_db]] [format %.3f [dict get $figures settle_error_mv]]
+} -result [list 46.02 [format %.2f [expr {10 * log10((0.004 ** 2 + 0.002 ** 2) / 0.4 ** 2)}]] 46.02 1.500]
+
+test post-sampled-2 {a missing reference file fails} -body {
+    set folder [makeDirectory sampled_missing]
+    sample_and_hold_files $folder 22e3 {{0 0.87 0} {1 0.4 0}} 0.002 0.0 11
+    file delete [file join $folder reference.out]
+    post_sampled_figures $folder
+} -returnCodes error -match glob -result {*no data file*reference.out}
+
+test post-sampled-3 {a garbled sample file fails} -body {
+    set folder [makeDirectory sampled_garbled]
+    sample_and_hold_files $folder 22e3 {{0 0.87 0} {1 0.4 0}} 0.002 0.0 11
+    set path [file join $folder sampled.out]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {" 8.800000000e-01\n" " -nan\n"} $text]
+    close $channel
+    post_sampled_figures $folder
+} -returnCodes error -match glob -result {*not a number*}
+
+test post-sampled-5 {the larger gate drift and the lower VOUT dip are chosen in either order} -body {
+    set found {}
+    foreach steps {{50e-6 -20e-6} {20e-6 -50e-6}} dips {{30 0.05 70 0.08} {30 0.08 70 0.05}} name {first second} {
+        set folder [makeDirectory sampled_$name]
+        sample_and_hold_files $folder 22e3 {{0 0.87 0} {1 0.4 0}} 0.002 0.0 11 $steps $dips
+        set figures [post_sampled_figures $folder]
+        lappend found [format %.1f [dict get $figures gate_drift_uv]] [format %.3f [dict get $figures vout_lowest_v]]
+    }
+    set found
+} -result {50.0 0.050 50.0 0.050}
+
+test post-sampled-4 {too few periods of samples fail} -body {
+    set folder [makeDirectory sampled_short]
+    sample_and_hold_files $folder 22e3 {{0 0.87 0} {1 0.4 0}} 0.002 0.0 7
+    post_sampled_figures $folder
+} -returnCodes error -match glob -result {*fewer than the 64 needed*}
 
 # ----------------------------------------------------------------------------
 # Settling

@@ -40,16 +40,14 @@ proc one_pole {gain pole} {
     return [list $frequencies $reals $imaginaries]
 }
 
-# Points {vsg vsd id} of id = beta (vov vsd - k vsd^2 / 2).
-proc triode_points {beta vth k} {
-    set points {}
-    foreach vsg {0.9 1.0 1.1} {
-        foreach vsd {0.005 0.015} {
-            set id [expr {$beta * (($vsg - $vth) * $vsd - $k * $vsd * $vsd / 2.0)}]
-            lappend points [list $vsg $vsd $id]
-        }
-    }
-    return $points
+# One side {vsg vsd id gm rds} of the pair law
+# id = beta (s ln(1 + exp((vsg - vth) / s)) - k vsd / 2) vsd.
+proc pair_side {beta vth s k vsg vsd} {
+    set x [expr {($vsg - $vth) / $s}]
+    set veff [expr {$s * log(1.0 + exp($x))}]
+    set sigma [expr {exp($x) / (1.0 + exp($x))}]
+    list $vsg $vsd [expr {$beta * ($veff - $k * $vsd / 2.0) * $vsd}] \
+        [expr {$beta * $sigma * $vsd}] [expr {1.0 / ($beta * ($veff - $k * $vsd))}]
 }
 
 proc near {value expected tolerance} {
@@ -78,31 +76,48 @@ test single_pole-3 {a flat response has no pole} -body {
     model::single_pole {1e3 1e4 1e5} {2 2 2} {0 0 0}
 } -returnCodes error -match glob -result {*never falls 3 dB*}
 
+test matched_gain-1 {a one-pole response gives its own gain} -body {
+    lassign [one_pole -12.0 2e6] frequencies reals imaginaries
+    format %.4f [model::matched_gain $frequencies $reals $imaginaries 2e6 22e3]
+} -result -12.0000
+
+test matched_gain-2 {a response 10% up at the carrier gives 10% more gain} -body {
+    format %.4f [model::matched_gain {1e3 1e4 22e3 1e5} {20.0 21.0 22.0 23.0} {0 0 0 0} 1e12 22e3]
+} -result 22.0000
+
+test matched_gain-3 {a carrier outside the response fails} -body {
+    model::matched_gain {1e3 1e4} {20.0 21.0} {0 0} 1e6 22e3
+} -returnCodes error -match glob -result {*outside*}
+
 # ----------------------------------------------------------------------------
 # Balancing pair
 # ----------------------------------------------------------------------------
 
-test triode_fit-1 {square law} -body {
-    lassign [model::triode_fit [triode_points 0.5 0.8 1.0]] beta vth k
-    list [near $beta 0.5 1e-9] [near $vth 0.8 1e-9] [near $k 1.0 1e-6]
-} -result {1 1 1}
+test pair_fit-1 {the law of both sides is found again} -body {
+    set sides [list [pair_side 0.55 0.81 0.07 0.7 1.10 0.0057] [pair_side 0.55 0.81 0.07 0.7 0.92 0.0146]]
+    lassign [model::pair_fit $sides] beta vth s k
+    list [near $beta 0.55 1e-4] [near $vth 0.81 1e-4] [near $s 0.07 1e-4] [near $k 0.7 1e-3]
+} -result {1 1 1 1}
 
-test triode_fit-2 {weaker drain dependence} -body {
-    lassign [model::triode_fit [triode_points 0.25 0.7 0.2]] beta vth k
-    list [near $beta 0.25 1e-9] [near $vth 0.7 1e-9] [near $k 0.2 1e-6]
-} -result {1 1 1}
+test pair_fit-2 {the weak side first gives the same law} -body {
+    set sides [list [pair_side 0.4 0.75 0.05 0.2 0.86 0.02] [pair_side 0.4 0.75 0.05 0.2 1.05 0.006]]
+    lassign [model::pair_fit $sides] beta vth s k
+    list [near $beta 0.4 1e-4] [near $vth 0.75 1e-4] [near $s 0.05 1e-4] [near $k 0.2 1e-3]
+} -result {1 1 1 1}
 
-test triode_fit-3 {a point with no current fails} -body {
-    model::triode_fit {{1.0 0.01 0} {1.1 0.01 1e-3} {0.9 0.02 1e-3}}
+test pair_fit-3 {a slope that falls with Vsg has no smoothed threshold} -body {
+    model::pair_fit {{1.1 0.0057 8.9e-4 2.0e-3 6.4} {0.92 0.0146 8.9e-4 9.0e-3 17.1}}
+} -returnCodes error -match glob -result {*conducts less than the weak side's slope extrapolates*}
+
+test pair_fit-4 {a side with no current fails} -body {
+    model::pair_fit {{1.1 0.0057 0 3.1e-3 6.4} {0.92 0.0146 8.9e-4 6.5e-3 17.1}}
 } -returnCodes error -match glob -result {*not a conducting PMOS*}
 
-test least_squares-1 {exact plane} -body {
-    set rows {}
-    foreach x {0 1 2 3} y {1 0 2 5} {
-        lappend rows [list $x $y 1.0 [expr {2.0 * $x - 3.0 * $y + 0.5}]]
-    }
-    lmap value [model::least_squares $rows] {format %.6f $value}
-} -result {2.000000 -3.000000 0.500000}
+test pair_fit-5 {a missing or garbled side fails} -body {
+    list [catch {model::pair_fit {{1.1 0.0057 8.9e-4 3.1e-3 6.4}}}] \
+        [catch {model::pair_fit {{1.1 0.0057 8.9e-4 3.1e-3} {0.92 0.0146 8.9e-4 6.5e-3 17.1}}}] \
+        [catch {model::pair_fit {{1.1 0.0057 8.9e-4 3.1e-3 6.4} {0.92 0.0146 8.9e-4 6.5e-3 x17}}}]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------------
 # Sweeps
@@ -164,6 +179,32 @@ test time_constant-2 {a negative step gives the same time constant} -body {
 } -result 2.50
 
 # ----------------------------------------------------------------------------
+# Comparisons
+# ----------------------------------------------------------------------------
+
+test worst_difference-1 {the larger error in either order} -body {
+    list [format %.3f [model::worst_difference {{-76.7 -77.9} {-74.0 -77.9}}]] \
+        [format %.3f [model::worst_difference {{-74.0 -77.9} {-76.7 -77.9}}]]
+} -result {3.900 3.900}
+
+test worst_difference-2 {a sign error counts in full} -body {
+    model::worst_difference {{1.5 -1.5}}
+} -result 3.0
+
+test worst_difference-3 {no pairs, or a garbled one, fails} -body {
+    list [catch {model::worst_difference {}}] [catch {model::worst_difference {{-76.7 nan}}}] \
+        [catch {model::worst_difference {{-76.7}}}]
+} -result {1 1 1}
+
+test percent_error-1 {ten percent either side} -body {
+    list [format %.3f [model::percent_error 124.0 112.7]] [format %.3f [model::percent_error 101.43 112.7]]
+} -result {10.027 10.000}
+
+test percent_error-2 {a zero or garbled reference fails} -body {
+    list [catch {model::percent_error 1.0 0}] [catch {model::percent_error 1.0 abc}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
 # Decks and logs
 # ----------------------------------------------------------------------------
 
@@ -218,5 +259,20 @@ test write_parameters-1 {one macro of named parameters} -body {
     model::write_parameters {PREAMP_GAIN 8.5 GATE_CAP_F 2.1e-11} $path
     lindex [split [read_file $path] \n] 1
 } -result {`define HUAB_PARAMETERS .PREAMP_GAIN(8.5), .GATE_CAP_F(2.1e-11)}
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+test gate_share-1 {the gates follow VBR ripple less their share} -body {
+    set folder [file join $::scratch gate_share]
+    set parameters [file join $::scratch gate_share.svh]
+    model::write_parameters {GATE_SUPPLY_SHARE 0.01} $parameters
+    set program [model::compile $folder $parameters]
+    set data [model::run $program $folder ripple \
+        {supply 1.8 imbalance 0 ripple 1e-3 ripple_ms 1 record_ms 1.9 stop_ms 3.1}]
+    set amplitude [model::carrier_amplitude $data gate_a 0.002 [expr {0.002 + 22 / 22e3}]]
+    format %.5f [expr {$amplitude / 1e-3}]
+} -result 0.99000
 
 cleanupTests

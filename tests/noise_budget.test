@@ -147,26 +147,85 @@ test noisy-2 {a dummy that makes no noise passes} -body {
 set nominal {corner tt vdd 1.8 temp 27 param {imbalance 0.01 mc_mm_switch 0}}
 
 test conditions-1 {a psr run at another imbalance fails} -body {
-    noise_budget::check_conditions $nominal {corner tt vdd 1.8 temp 27 param {imbalance -0.01 mc_mm_switch 0}}
-} -returnCodes error -result {the psr run is at imbalance -0.01, the noise run at 0.01}
+    noise_budget::check_conditions $nominal {corner tt vdd 1.8 temp 27 param {imbalance 0.005 mc_mm_switch 1}}
+} -returnCodes error -result {the psr run is at imbalance 0.005, the noise run at 0.01}
 
-test conditions-2 {a psr mismatch sample fails} -body {
-    noise_budget::check_conditions $nominal {corner tt vdd 1.8 temp 27 param {imbalance 0.01 mc_mm_switch 1}}
-} -returnCodes error -result {the psr run is a mismatch sample}
+test conditions-2 {a psr mismatch sample at the opposite imbalance passes} -body {
+    noise_budget::check_conditions $nominal {corner tt vdd 1.8 temp 27 param {imbalance -0.01 mc_mm_switch 1}}
+} -result {}
 
 test conditions-3 {a psr run at another corner fails} -body {
     noise_budget::check_conditions $nominal {corner slow_cold vdd 1.62 temp -20 param {imbalance 0.01 mc_mm_switch 0}}
 } -returnCodes error -result {the psr run is at corner slow_cold, the noise run at tt}
 
-test conditions-4 {the title line and the last value of each parameter are read} -body {
-    set conditions [noise_budget::run_conditions [case run/psr/spec/psr/tt_imbalance_0/run.sp]]
+test conditions-4 {the title line, the seed and the last value of each parameter are read} -body {
+    set conditions [noise_budget::run_conditions [case run/psr/spec/psr/tt_imbalance_-0.01_sample_2/run.sp]]
     list [dict get $conditions corner] [dict get $conditions vdd] [dict get $conditions temp] \
-        [dict get $conditions param imbalance] [dict get $conditions param mc_mm_switch]
-} -result {tt 1.8 27 0 0}
+        [dict get $conditions param imbalance] [dict get $conditions param mc_mm_switch] [dict get $conditions seed]
+} -result {tt 1.8 27 -0.01 1 2}
 
 test conditions-5 {a deck without signoff's title line fails} -body {
     noise_budget::run_conditions [case schematic_core.spice]
 } -returnCodes error -match glob -result {*schematic_core.spice does not begin with signoff's title line*}
+
+test conditions-6 {a noise run that is a mismatch sample fails} -body {
+    noise_budget::check_conditions {corner tt vdd 1.8 temp 27 param {imbalance 0.01 mc_mm_switch 1}} \
+        {corner tt vdd 1.8 temp 27 param {imbalance 0.01 mc_mm_switch 1}}
+} -returnCodes error -result {the noise run is a mismatch sample}
+
+# ----------------------------------------------------------------------------
+# Worst supply rejection sample
+# ----------------------------------------------------------------------------
+
+proc worst_of {name} {
+    set worst [noise_budget::worst_psr [case $name/spec/psr] $::nominal]
+    list [dict get $worst psr_db] [dict get $worst imbalance] [dict get $worst sample] [dict get $worst count]
+}
+
+test worst-1 {the larger psr_db of two runs is found in either order} -body {
+    list [noise_budget::worst_run {sample_1 -70.5 sample_2 -64.2}] [noise_budget::worst_run {sample_2 -64.2 sample_1 -70.5}]
+} -result {sample_2 sample_2}
+
+test worst-2 {the worst of several is found wherever it stands} -body {
+    list [noise_budget::worst_run {a -80 b -75 c -90}] [noise_budget::worst_run {c -90 a -80 b -75}] \
+        [noise_budget::worst_run {b -75 c -90 a -80}]
+} -result {b b b}
+
+test worst-3 {the worst sample is at -1%, beside better nominal runs and another corner} -body {
+    worst_of run/psr
+} -result {-8.0000000000e+01 -0.01 2 2}
+
+test worst-4 {the worst sample is at +1%} -body {
+    worst_of psr_swapped
+} -result {-7.8000000000e+01 0.01 1 2}
+
+test worst-5 {a sample without its log fails} -body {
+    worst_of psr_missing
+} -returnCodes error -match glob -result {no file *psr_missing/spec/psr/tt_imbalance_-0.01_sample_1/run.log}
+
+test worst-6 {a garbled psr_db fails} -body {
+    worst_of psr_garbled
+} -returnCodes error -match glob -result {*tt_imbalance_-0.01_sample_1/run.log line 5: psr_db holds '-8.0000000000e+01dB', which is not a number}
+
+test worst-7 {a sample log without psr_db fails} -body {
+    worst_of psr_truncated
+} -returnCodes error -match glob -result {*tt_imbalance_-0.01_sample_1/run.log has no psr_db}
+
+test worst-8 {a gap in the samples fails} -body {
+    worst_of psr_gap
+} -returnCodes error -match glob -result {*: the samples at imbalance -0.01 are 1, 3, not 1 to 2}
+
+test worst-9 {a psr run without mismatch samples fails} -body {
+    worst_of psr_nominal
+} -returnCodes error -match glob -result {*psr_nominal/spec/psr has no mismatch samples at tt*}
+
+test worst-10 {a sample drawn with another seed fails} -body {
+    worst_of psr_seed
+} -returnCodes error -match glob -result {*tt_imbalance_-0.01_sample_1 is not sign-off's draw of sample 1 (seed 7)}
+
+test worst-11 {a missing psr bench folder fails} -body {
+    worst_of absent
+} -returnCodes error -match glob -result {no psr bench folder *absent/spec/psr}
 
 # ----------------------------------------------------------------------------
 # Whole budget
@@ -175,7 +234,7 @@ test conditions-5 {a deck without signoff's title line fails} -body {
 # source's band total in volts is its input density times 1e4.
 
 set run_noise [case run/noise/spec/noise/tt]
-set run_psr [case run/psr/spec/psr/tt_imbalance_0]
+set run_psr [case run/psr/spec/psr]
 
 test budget-1 {blocks of a hand-written run at their known densities} -body {
     set budget [noise_budget::budget $run_noise $run_psr]
@@ -195,12 +254,15 @@ test budget-2 {the table names its generator, runs and figures} -body {
     close $channel
     set wanted [list \
         "signoff sim signoff/huab.toml noise --corner tt --out tests/cases/noise_budget/run/noise\n" \
-        "signoff sim signoff/huab.toml psr --corner tt --samples 0 --out tests/cases/noise_budget/run/psr\n" \
-        "   * - Total\n     - 9.14\n     - 100.0\n" \
-        "largest contributor is the gain stage (gainamp, gainfb), with 43.1%"]
+        "signoff sim signoff/huab.toml psr --corner tt --out tests/cases/noise_budget/run/psr\n" \
+        "   * - Supply, 10 uV/rtHz at -80.00 dB (worst mismatch sample)\n     - 1.00\n" \
+        "   * - Total\n     - 9.14\n     - 100.0\n"]
+    set paragraph [string map {\n " "} $text]
     list [string first ".. Generated file, do not edit. Written by tcl/noise_budget.tcl" $text] \
-        {*}[lmap line $wanted {expr {[string first $line $text] > 0}}]
-} -result {0 1 1 1 1}
+        {*}[lmap line $wanted {expr {[string first $line $text] > 0}}] \
+        [expr {[string first "largest contributor is the gain stage (gainamp, gainreplica, gainfb), with 43.1%" $paragraph] > 0}] \
+        [expr {[string first "worst of 2 mismatch samples at each of +1% and -1% imbalance, -80.00 dB (sample 2 at -1%)" $paragraph] > 0}]
+} -result {0 1 1 1 1 1 1}
 
 test budget-3 {the script exits non-zero on a missing run} -body {
     exec tclsh $script [case absent] $run_psr [file join $scratch absent.rst]

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 460 0 0 0 {name=l6 lab=IBN}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l8 lab=VDD}
 T {two halves either side of MBIAS, 8 units and 40 uA in all; long L for output resistance, wide for 0.2 V headroom at slow_cold} 520 40 0 0 0.2 0.2 {}
-T {input pair, one n-well on the tail} 160 100 0 0 0.3 0.3 {}
+T {input pair, one n-well on VDD} 160 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MINP[7:0]
 L=2
 W=625.5
@@ -70,7 +70,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 230 0 0 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l11 lab=tail}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=tail}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=VDD}
 T {8 cells of nine 69.5/2 fingers, two to each common-centroid position, each in its own tap ring so that no finger is more than 15 um from a tap: WL 10008 um2 in all for a pair offset sigma of 0.15 mV; W/L 2500 for weak inversion} 240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 340 0 0 {name=MINN[7:0]
 L=2
@@ -89,8 +89,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 370 0 0 {name=l13 lab=OUTP}
 C {devices/lab_pin.sym} 180 340 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 220 310 0 0 {name=l15 lab=tail}
-C {devices/lab_pin.sym} 220 340 0 0 {name=l16 lab=tail}
-T {matched to MINP; rows A B B A and B A A B} 240 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 340 0 0 {name=l16 lab=VDD}
+T {matched to MINP; rows A B B A and B A A B. The body on VDD lifts |Vth| by up to 0.15 V where the tail has room, which keeps 0.36 V of Vsd at fs, 85 C, 1.62 V} 240 380 0 0 0.2 0.2 {}
 T {loads} 160 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 200 560 0 0 {name=RLN[7:0]
 L=29.25

@@ -3,9 +3,9 @@
 
 .param vdd=1.8 out_cm=0.56 vg_cm=0.79 cmc=1.2 pdn=0 boost_n=1.8 ibn=10n
 
-* Inputs, gates and the gatecm controls held at the channel's own
-* operating point. The bias lead draws the current that the bias block
-* gives loopgm there.
+* Inputs, gates and the gatecm controls held at the operating point of
+* the gates bench, and the inputs at the core bench's output common mode.
+* The bias lead draws the current that the bias block gives loopgm there.
 vdd      vdd    0      dc {vdd}
 vcm_in   cm_in  0      dc {out_cm}
 vdiff    diff   0      dc 0

@@ -115,13 +115,13 @@ mos(N, "MN22", "IGCM", "IBIAS", "gcm_mid", "VSS", "0.5", "1", "1", "cascode")
 sec("VCM reference")
 mos(PL, "MP10", "vcm_pmid", "core_pgate", "VDD", "VDD", fmt(16 * WPU), LPU, p("nfv", "16"), "16 core units, 10 uA")
 mos(PL, "MP11", "VCM", "p_cascode", "vcm_pmid", "VDD", p("wvc", "256"), p("lvc", "4"), p("nfvc", "32"), "long and wide against VDD ripple")
-res("R4", "VCM", "vcm_diode", "0.69", p("lv", "52"), "PTAT share of VCM, kept small")
+res("R4", "VCM", "vcm_diode", "0.69", p("lv", "40"), "PTAT share of VCM, kept small")
 mos(N, "MN23", "vcm_diode", "vcm_diode", "VSS", "VSS", p("wvd", "20"), "1", "4", "CTAT share of VCM")
 
 # ---------------------------------------------------------------- VG_CM
 explain("VCM is the core current through R4 plus the Vgs of MN23, with no divider from VDD.")
-explain("R4 is kept short, so VCM spans 0.83 to 0.92 V and peaks at fs, 85 C (0.97 V with R4 at 61 um).")
-explain("VOUT then keeps its top 0.25 V clear at 1.62 V, where the gain stage output runs out first.")
+explain("R4 is kept short, so VCM spans 0.81 to 0.84 V and peaks at fs, 85 C (0.90 V with R4 at 52 um).")
+explain("VOUT then sits near the middle of the gain stage output range at 1.62 V, 85 C, with untrimmed offsets.")
 
 sec("VG_CM replica")
 res("R5", "VBR", "replica_in", "0.69", p("lrr", "440"), "about 9 uA from VBR")

@@ -4,5 +4,5 @@
 .param vdd=1.8
 .param gauge_dtemp=-0.15
 .include cells.spice
-.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0
+.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01
 .end

@@ -1,0 +1,8 @@
+* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.option seed=1
+.temp 27
+.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01
+.param imbalance=-0.01
+.param MC_MM_SWITCH=1
+.end

@@ -33,9 +33,12 @@ sections 3 and 4.
 ```
 
 The preamplifier and the balancing pair form the core (huab_core), which
-is to be drawn as one common-centroid layout. The gain stage is a
-two-stage Miller amplifier (gainamp) in a resistive difference network
-(gainfb) referred to VCM.
+is drawn as one common-centroid layout. The gain stage is a two-stage
+Miller amplifier (gainamp) in a resistive difference network (gainfb)
+referred to VCM. A second copy of gainfb, with OUTP and OUTN swapped and
+closed by a quarter-current amplifier (gainreplica) whose output is not
+used, loads the other preamplifier output alike, so the preamplifier
+outputs carry no carrier common mode.
 
 ## 2. Ports
 
@@ -50,7 +53,7 @@ The channel's ports are listed below. The gauges belong to the testbench.
 | BRA, BRB | output | Balancing PMOS drains, to the bridge branches |
 | INP, INN | input | Bridge midpoints |
 | VOUT | output | Single-ended output centred on VCM, drives the ADC sampling capacitor |
-| VCM | output | Output reference, 0.83 to 0.92 V over corners (0.87 V at tt) |
+| VCM | output | Output reference, 0.81 to 0.84 V over corners (0.81 V at tt) |
 
 ## 3. Results
 
@@ -107,15 +110,16 @@ Debian package, so they also serve on a fresh machine.
 
 `make layout` draws the core with Magic into build/layout (.mag and GDS).
 `make noise-table` writes the datasheet's noise table (doc/noise_table.rst)
-from a noise and a psr run at tt, and `make test` writes it again into
+from a noise run and the psr row's 30 mismatch samples at tt, and `make test` writes it again into
 build/doc for sign-off to compare. `make characteristics` writes the
 datasheet's table (doc/characteristics.rst) from the values of the last
 `make test`. `make plots` writes the datasheet's curves and
 `make model-sweeps` the model's sweeps of amplitude and feedthrough, with
 their tables, into doc/. These three are not part of CI.
 `make crossings` runs the benches once at the crossings of the supply,
-temperature, process and passive ranges (sweeps/crossings.toml). It is not
-part of CI.
+temperature, process and passive ranges (sweeps/crossings.toml), and THD
+with 30 mismatch samples at every fs and sf crossing. It is not part of
+CI.
 
 The project needs `signoff`, the sign-off command installed on the
 machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
@@ -129,14 +133,14 @@ gnuplot, netgen, KLayout and Icarus Verilog. .ci/run runs `make test` and prints
 
 | Path | Contents |
 |------|----------|
-| xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
+| xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainreplica, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
 | spice/ | Hand-written levels: huab_core, gainstage, huab, and the estimated wire loads (those of the core are used only with its schematic) |
 | layout/ | Magic script of the core layout and the script of its picture |
 | benches/ | ngspice testbenches and the shared bridge model; benches/model holds the model bench's block decks, benches/plots the decks of the datasheet curves |
 | model/ | Real-number SystemVerilog model of the channel and its testbench |
 | tcl/ | Measurements used by the benches (Fourier, settling, loop margins), the model bench and sweeps, the noise budget, the datasheet table and the plots |
 | tests/ | tcltest tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | Sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the channel, of the drawn core and of the channel at crossings outside the locked corners, the locked limits and the pending list |
 | sweeps/ | Configurations of the crossing runs and the datasheet curves, outside CI |
 | tools/ | Set-up of the Debian tools |
 | doc/ | Datasheet, design review, design notes, generated tables and plots |
