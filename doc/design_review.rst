@@ -9,7 +9,8 @@ state in this version. A second set of cases, found later by reading the
 plan, follows in section 2, the review of the core layout plan in section
 3 and that of the first channel in section 4. Figures in sections 1 and 2
 are from the schematic with estimated wire loads, as first run. Section 5
-gives the crossings.
+gives the crossings, and section 6 the review of the extracted channel's
+gain path.
 
 1. Findings on the plan
 =======================
@@ -577,10 +578,96 @@ where it was -58.8 dBc (4 of 30 samples outside -60 dBc). Start-up with
 --corner CORNERS --samples 30 --at imbalance=-0.01,0.01 --schematic` and
 the same with thd.
 
-6. Not yet run
+6. Review of the extracted channel: gain path
+=============================================
+
+The channel with its drawn core, model, noise budget and datasheet was
+reviewed once more, run at crossings and on a mismatch seed that CI does
+not use, with the core extracted. The findings on the gain path are
+listed below with their fixes. The figures are from the extracted core
+with the other blocks from their schematics, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - THD at the hot, low-supply end. fs, 85 C, 1.62 V, res and cap
+       high: -61.1 dBc without mismatch, -54.2 dBc worst of 30 samples;
+       the one-sided load of gainfb and 0.21 V of preamplifier Vsd.
+     - Major
+     - Mirror input network with gainreplica, so both preamplifier
+       outputs are loaded alike (design notes, 2.6); the pair's n-well
+       on VDD (1.4); VCM lowered to 0.81 to 0.84 V (7.7).
+     - Row thd_mismatch_fs_hot_low_supply in signoff/huab_crossings.toml;
+       THD with 30 samples at every fs and sf crossing (`make
+       crossings`, table below).
+     - Met: -68.3 dBc worst of 30 at that crossing (`signoff sim` of the
+       row's bench before release). thd_mismatch -68.4 dBc worst at the
+       three corners, now at the bottom of the output range at fast_hot.
+   * - 2
+     - model_gain could not fail. The preamplifier's and the gain
+       stage's gains were measured inside the whole channel with the
+       gates held, so their product was the channel's gain.
+     - Major
+     - Each parameter from a run of its own block at the same corner
+       (design notes, 8.4).
+     - Planted fault gain_stage_bias_on_preamp (gainstage's bias lead on
+       ipre at the top level) fails model_gain.
+     - Met: 0.0005 dB at the three corners; 14.6 dB with the fault at
+       tt, every block run unchanged.
+   * - 3
+     - Model feedthrough -94 dB against -78 dB on transistors, triode
+       factor -0.02 to 0.15, model crossover 135 Hz against 113 Hz.
+     - Major
+     - Pair law with a smoothed threshold, k from the weak side's
+       Id/Vsd - 1/rds, gate ripple share from a block run, gate
+       capacitance under a differential drive (design notes, 8.1, 8.3).
+     - Rows model_feedthrough (within 3 dB) and model_crossover_match
+       (within 10%).
+     - Met: 0.58 dB and 2.2% worst at the three corners (`signoff sim
+       signoff/huab.toml model`).
+   * - 4
+     - VOUT loaded only by a fixed 2 pF, while the converter's sampling
+       capacitor is switched and arrives reset.
+     - Minor
+     - Sampled bench: 2 pF reset to VSS before each track phase, eight
+       samples per carrier period (design notes, 5.6).
+     - Rows sampled_gain and sampled_thd.
+     - Met: 45.3 to 46.9 dB, -72.8 dBc worst, settling error 0.29 mV or
+       less at track end.
+   * - 5
+     - core_noise fixture at another operating point (2.5 uA into each
+       output from a 0.9 V summing node).
+     - Minor
+     - Both gainfb input networks as kit resistors with ideal virtual
+       shorts, a PTAT tail bias (design notes, 6.11).
+     - core_noise and gain benches print preamp_cm_v and
+       preamp_pair_ua.
+     - Met: within 2.2% at the three corners.
+   * - 6
+     - Noise table's supply term from psr with mismatch off.
+     - Minor
+     - Worst of the psr row's 30 samples at tt (design notes, 5.7).
+     - The noise table is written again in CI and compared.
+     - Met: -67.77 dB, 4.09 nV/rtHz; total 12.60 nV/rtHz at tt.
+
+The remaining findings of that review (the balanced rejection's
+dependence on gate parasitics, the crossover spread over the crossings,
+start-up at the slow end with mismatch, rejection below the carrier, the
+bias block's own loops, and the MIM arrays' common centroid) are taken up
+with the balance loop and supply rejection work and are not run here.
+
+7. Not yet run
 ==============
 
-The behavioural model, its comparison with the transistors and the noise
-budget are not built. The crossings were run on the schematic, not with
-the extracted core. Source-strap resistance was counted by hand, since
-extraction is capacitance only.
+The crossings of section 5 were run on the schematic, before the changes
+of section 6, and have not been run again except for THD with 30
+samples at the fs and sf crossings. Source-strap resistance was counted
+by hand, since extraction is capacitance only.

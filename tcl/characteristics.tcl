@@ -13,6 +13,9 @@ namespace eval characteristics {
         function                 "Gain after start-up"                   "1 mV peak carrier from power-up, ±1%"           "44 to 48"  extracted
         thd                      "THD"                                   "2 mV peak, harmonics 2 to 5"                    "≤ -60"     extracted
         thd_mismatch             "THD with mismatch"                     "2 mV peak, 30 samples per corner"               "≤ -60"     extracted
+        thd_mismatch_low_supply  "THD with mismatch, 1.62 V"             "fast_hot at 1.62 V, 30 samples"                 "≤ -60"     extracted
+        sampled_gain             "Gain into the sampling capacitor"      "2 pF reset to VSS, 8 samples per period"        "44 to 48"  extracted
+        sampled_thd              "THD into the sampling capacitor"       "as above, harmonics 2 and 3"                    "≤ -60"     extracted
         noise                    "Input noise density"                   "21.5 to 22.5 kHz, bridge included"              "≤ 20"      extracted
         dynamic_range            "Dynamic range"                         "2 mV peak against the noise in 1 kHz"           "≥ 70"      extracted
         psr_balanced             "Supply rejection, mismatch off"        "VDD and VBR together, 22 kHz, ±1%"              "≤ -72"     extracted
@@ -28,6 +31,8 @@ namespace eval characteristics {
         power                    "Power, bridge excluded"                "1.8 V"                                          "≤ 0.5"     extracted
         model_gain               "Model gain error"                      "22 kHz, against the transistors"                "≤ 0.5"     model
         model_crossover          "Model loop crossover"                  "+1%, block runs of the corner"                  "≤ 200"     model
+        model_crossover_match    "Model crossover error"                 "against the loop bench, +1%"                    "≤ 10"      model
+        model_feedthrough        "Model feedthrough error"               "against psr with mismatch off, ±1%"             "≤ 3"       model
     }
 }
 
