@@ -658,6 +658,59 @@ with the other blocks from their schematics, in the runs named.
      - The noise table is written again in CI and compared.
      - Met: -67.77 dB, 4.09 nV/rtHz; total 12.60 nV/rtHz at tt.
 
+THD with 30 mismatch samples at +1% imbalance at every fs and sf crossing
+is listed below, from the second command of `make crossings` (extracted
+core, other blocks from their schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Crossing
+     - Supply, temperature
+     - RC
+     - Worst of 30 (dBc)
+   * - fs_cold_low_supply
+     - 1.62 V, -20 C
+     - res low, cap high
+     - -81.0
+   * - fs_cold_high_supply
+     - 1.98 V, -20 C
+     - res low, cap high
+     - -78.9
+   * - fs_hot_low_supply
+     - 1.62 V, 85 C
+     - res low, cap high
+     - -70.3
+   * - fs_hot_low_supply_high_rc
+     - 1.62 V, 85 C
+     - res and cap high
+     - -68.3
+   * - fs_hot_high_supply
+     - 1.98 V, 85 C
+     - res low, cap high
+     - -67.5
+   * - sf_cold_low_supply
+     - 1.62 V, -20 C
+     - res high, cap low
+     - -79.3
+   * - sf_cold_high_supply
+     - 1.98 V, -20 C
+     - res high, cap low
+     - -81.1
+   * - sf_hot_low_supply
+     - 1.62 V, 85 C
+     - res high, cap low
+     - -68.3
+   * - sf_hot_high_supply
+     - 1.98 V, 85 C
+     - res high, cap low
+     - -65.7
+
+The hot crossings are the least, since there a sample's output offset
+takes the swing to the top (1.62 V) or bottom (1.98 V) of gainamp's
+output range.
+
 The remaining findings of that review (the balanced rejection's
 dependence on gate parasitics, the crossover spread over the crossings,
 start-up at the slow end with mismatch, rejection below the carrier, the
