@@ -608,9 +608,11 @@ with the other blocks from their schematics, in the runs named.
      - Row thd_mismatch_fs_hot_low_supply in signoff/huab_crossings.toml;
        THD with 30 samples at every fs and sf crossing (`make
        crossings`, table below).
-     - Met: -68.3 dBc worst of 30 at that crossing (`signoff sim` of the
-       row's bench before release). thd_mismatch -68.4 dBc worst at the
-       three corners, now at the bottom of the output range at fast_hot.
+     - Met: -68.3 dBc worst of 30 at that crossing (`signoff run
+       signoff/huab_crossings.toml` in `make test`). thd_mismatch -68.4 dBc
+       worst at the three corners, now at the bottom of the output range
+       at fast_hot. The psr row's worst sample moved from -68.2 to
+       -66.6 dB with these changes.
    * - 2
      - model_gain could not fail. The preamplifier's and the gain
        stage's gains were measured inside the whole channel with the
@@ -631,8 +633,8 @@ with the other blocks from their schematics, in the runs named.
        capacitance under a differential drive (design notes, 8.1, 8.3).
      - Rows model_feedthrough (within 3 dB) and model_crossover_match
        (within 10%).
-     - Met: 0.58 dB and 2.2% worst at the three corners (`signoff sim
-       signoff/huab.toml model`).
+     - Met: 0.59 dB and 2.2% worst at the three corners (`signoff run
+       signoff/huab.toml` in `make test`).
    * - 4
      - VOUT loaded only by a fixed 2 pF, while the converter's sampling
        capacitor is switched and arrives reset.

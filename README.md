@@ -67,23 +67,25 @@ its layout and the other blocks from their schematics.
 
 | Figure | Limit | Worst |
 |--------|-------|-------|
-| Gain at 22 kHz | 44 to 48 dB | 45.40 to 46.66 dB |
-| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -78.1 dBc |
-| Input-referred noise at 22 kHz | at most 20 nV/rtHz | 11.4 nV/rtHz |
-| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -68.2 dB |
-| Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 139 Hz, 87.9 deg |
-| Start-up | at most 10 ms | 5.52 ms |
-| Power without the bridge, 1.8 V | at most 0.5 mW | 0.330 mW |
-| Model gain against the transistors | at most 0.5 dB | 0.0034 dB |
+| Gain at 22 kHz | 44 to 48 dB | 45.32 to 46.95 dB |
+| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -68.4 dBc |
+| THD into the sampled 2 pF load | at most -60 dBc | -72.8 dBc |
+| Input-referred noise at 22 kHz | at most 20 nV/rtHz | 12.2 nV/rtHz |
+| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -66.6 dB |
+| Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 128 Hz, 88.1 deg |
+| Start-up | at most 10 ms | 5.40 ms |
+| Power without the bridge, 1.8 V | at most 0.5 mW | 0.352 mW |
+| Model gain against the transistors | at most 0.5 dB | 0.0005 dB |
 
 Every row of the specification is met at the three corners, with the
-core extracted, and both configurations end in SIGNOFF PASS. The core's
-own configuration (signoff/huab_core.toml) passes DRC, LVS and its noise
-row. doc/design_review.rst gives the figures at the crossings of the
-supply, temperature, process and passive ranges, run on the schematic.
-Two crossing figures are not met and stand in signoff/pending: THD with
-30 mismatch samples at fs, 85 C, 1.62 V (-58.7 dBc worst), and the loop
-crossover with 30 mismatch samples at ff, -20 C, 1.98 V (up to 218 Hz).
+core extracted, and the three configurations end in SIGNOFF PASS. The
+core's own configuration (signoff/huab_core.toml) passes DRC, LVS and its
+noise row. signoff/huab_crossings.toml holds THD with 30 mismatch samples
+at fs, 85 C, 1.62 V with high RC, where the worst sample reads -68.3 dBc.
+doc/design_review.rst gives the figures at the crossings of the supply,
+temperature, process and passive ranges. One crossing figure is not met
+and stands in signoff/pending: the loop crossover with 30 mismatch
+samples at ff, -20 C, 1.98 V (up to 218 Hz, schematic).
 
 The function bench at tt, as plotted by `make sim`, shows the start-up,
 the boosted loop settling by about 3 ms and the balanced carrier after.
