@@ -101,14 +101,27 @@ mos(N, "MN16", "spare_mid", "core_gate", "VSS", "VSS", p("wo", "80"), p("lc", "1
 mos(N, "MN17", "ISPARE", "IBIAS", "spare_mid", "VSS", "20", "0.5", "4", "cascode")
 
 sec("Nanoamp outputs")
-mos(PL, "MP8", "small_pmid", "core_pgate", "VDD", "VDD", fmt(WPU), LPU, "1", "one core unit, 0.6 uA")
+for string in range(2):
+    mos(PL, "MP8_%d" % (2 * string + 1), "small_pstack_%d" % (string + 1), "core_pgate", "VDD", "VDD", fmt(WPU), LPU, "1",
+        "two strings of two core units, 0.6 uA" if string == 0 else "unit")
+    mos(PL, "MP8_%d" % (2 * string + 2), "small_pmid", "core_pgate", "small_pstack_%d" % (string + 1), "VDD", fmt(WPU), LPU, "1", "unit")
 mos(PL, "MP9", "small_gate", "p_cascode", "small_pmid", "VDD", "1", "0.5", "1", "cascode")
 for index in range(int(p("nsd", "31"))):
     mos(N, "MN18_%d" % (index + 1), "small_gate", "small_gate", "VSS", "VSS", p("wsu", "1"), p("lsu", "16"), "1",
         "31 units against one" if index == 0 else "diode unit")
-mos(N, "MN19", "lgm_mid", "small_gate", "VSS", "VSS", p("wsu", "1"), p("lsu", "16"), "1", "one unit, 20 nA")
+for string in range(4):
+    for step in range(4):
+        top = "lgm_mid" if step == 0 else "mn19_stack_%d_%d" % (string + 1, step)
+        bottom = "VSS" if step == 3 else "mn19_stack_%d_%d" % (string + 1, step + 1)
+        mos(N, "MN19_%d" % (4 * string + step + 1), top, "small_gate", bottom, "VSS", p("wsu", "1"), p("lsu", "16"), "1",
+            "four strings of four units, 20 nA" if string + step == 0 else "unit")
 mos(N, "MN20", "ILGM", "IBIAS", "lgm_mid", "VSS", "0.5", "1", "1", "cascode")
-mos(N, "MN21", "gcm_mid", "small_gate", "VSS", "VSS", p("wsu", "1"), p("lsu", "16"), "1", "one unit, 20 nA")
+for string in range(4):
+    for step in range(4):
+        top = "gcm_mid" if step == 0 else "mn21_stack_%d_%d" % (string + 1, step)
+        bottom = "VSS" if step == 3 else "mn21_stack_%d_%d" % (string + 1, step + 1)
+        mos(N, "MN21_%d" % (4 * string + step + 1), top, "small_gate", bottom, "VSS", p("wsu", "1"), p("lsu", "16"), "1",
+            "four strings of four units, 20 nA" if string + step == 0 else "unit")
 mos(N, "MN22", "IGCM", "IBIAS", "gcm_mid", "VSS", "0.5", "1", "1", "cascode")
 
 # ---------------------------------------------------------------- VCM
@@ -123,24 +136,31 @@ explain("VCM is the core current through R4 plus the Vgs of MN23, with no divide
 explain("R4 is kept short, so VCM spans 0.81 to 0.84 V and peaks at fs, 85 C (0.90 V with R4 at 52 um).")
 explain("VOUT then sits near the middle of the gain stage output range at 1.62 V, 85 C, with untrimmed offsets.")
 
-sec("VG_CM replica")
-res("R5", "VBR", "replica_in", "0.69", p("lrr", "440"), "about 9 uA from VBR")
-mos(NL, "MN24", "replica_in", "replica_gate", "VSS", "VSS", "40", "2", "4", "input held near 0.2 V")
-for index in range(4):
-    mos(NL, "MN25_%d" % (index + 1), "VG_CM", "replica_gate", "VSS", "VSS", "40", "2", "4",
-        "copy of MN24, one of four" if index == 0 else "copy of MN24")
-mos(N, "MN26", "replica_gate", "replica_bias", "replica_in", "VSS", p("wcg", "2"), "2", "1", "common gate, senses replica_in")
-mos(PL, "MP13", "replica_gate", "core_pgate", "VDD", "VDD", fmt(2 * WPU), LPU, "2", "two core units")
-mos(PL, "MP14", "replica_bias", "core_pgate", "VDD", "VDD", fmt(2 * WPU), LPU, "2", "two core units")
-res("R6", "replica_bias", "replica_level", "0.69", p("lrl", "450"), "sets replica_in, PTAT")
-mos(N, "MN27", "replica_level", "replica_level", "VSS", "VSS", p("wcg", "2"), "2", "1", "matches MN26")
-explain("MN26 holds replica_in near the drop across R6 (0.19 to 0.26 V), so the replica")
-explain("current follows VBR instead of the threshold of MN24.")
-explain("MP12_1 to MP12_4 carry four times the replica current through MN25_1 to MN25_4. A single")
-explain("0.5/0.15 unit gave VG_CM a 20 mV sigma, which moved the loop crossover 13 to 15% per sigma.")
-for index in range(4):
-    mos(PS, "MP12_%d" % (index + 1), "VG_CM", "VG_CM", "VBR", "VBR", p("wr", "0.5"), "0.15", "1",
-        "balancing pair L, narrow for Vsg" if index == 0 else "unit, four against mismatch")
+sec("VG_CM triode replica")
+for index in range(8):
+    mos(PS, "MP12_%d" % (index + 1), "replica_%d" % (index + 1) if index < 7 else "replica_drain", "VG_CM",
+        "VBR" if index == 0 else "replica_%d" % index, "VBR", p("wr", "7"), "0.15", "1",
+        "balancing pair L and model bin, about 10 mV each" if index == 0 else "series unit")
+mos(PL, "MP13", "VG_CM", "replica_cg", "replica_drain", "VBR", p("wcg", "20"), "8", "2", "common gate, two MP14 units")
+mos(PL, "MP15", "VG_CM", "replica_cg", "replica_drain", "VBR", p("wcg", "20"), "8", "2", "unit")
+for string in range(4):
+    mos(N, "MN24_%d" % (2 * string + 1), "replica_sink_%d" % (string + 1), "bench_gate", "VSS", "VSS", "2", "2", "1",
+        "four strings of two, 5 uA replica sink" if string == 0 else "unit")
+    mos(N, "MN24_%d" % (2 * string + 2), "replica_sink", "bench_gate", "replica_sink_%d" % (string + 1), "VSS", "2", "2", "1", "unit")
+mos(N, "MN26", "VG_CM", "IBIAS", "replica_sink", "VSS", "8", "0.5", "2", "cascode, as MN2")
+res("R5", "VBR", "replica_reference", "1.41", p("lref", "195"), "two replica stacks at half the current")
+mos(PL, "MP14", "replica_cg", "replica_cg", "replica_reference", "VBR", p("wcg", "20"), "8", "2", "diode, sets the common gate")
+for string in range(2):
+    mos(N, "MN25_%d" % (2 * string + 1), "reference_sink_%d" % (string + 1), "bench_gate", "VSS", "VSS", "2", "2", "1",
+        "two strings of two, 2.5 uA reference sink" if string == 0 else "unit")
+    mos(N, "MN25_%d" % (2 * string + 2), "reference_sink", "bench_gate", "reference_sink_%d" % (string + 1), "VSS", "2", "2", "1", "unit")
+mos(N, "MN27", "replica_cg", "IBIAS", "reference_sink", "VSS", "4", "0.5", "1", "cascode, as MN2")
+explain("MP12_1 to MP12_8 are the balancing device in triode at about 80 mV, scaled down in width.")
+explain("MP13 and MP15 carry twice the current of MP14 at the same Vsg, so VG_CM settles where")
+explain("the replica stack drops what R5 drops, and the stack's Rds is R5/2 at every corner and supply.")
+explain("The loop slope then follows the fixed Rds rather than the pair's threshold and mobility.")
+explain("Every source and well of the loop is on VBR, so VG_CM carries VBR ripple exactly.")
+cap("C1", "VG_CM", "VBR", p("wcap", "20"), p("wcap", "20"), "dominant pole, VG_CM held to VBR above the loop")
 
 TITLE = "bias.sch  Channel bias currents and references"
 
@@ -184,6 +204,10 @@ for title, devs, texts in S:
             label(x, y - 30, nets["p"], 0)
             label(x, y + 30, nets["m"], 0)
             label(x - 20, y, nets["b"], 1)
+        elif kind == "cap":
+            lines.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}" % (x, y, name, par["W"], par["L"]))
+            label(x, y - 30, nets["p"], 0)
+            label(x, y + 30, nets["m"], 0)
         lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (note, x + 100, y - 10))
     y0 += 40 + rows * 180
     if texts:

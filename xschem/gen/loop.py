@@ -31,7 +31,8 @@ loopgm = dict(
   groups=[
     dict(title='==== bias and tail ====', devs=[
       d('M1', P, 8, 20, 4, 'IBN', 'IBN', 'VDD', 'VDD', 'diode, four units of 5 nA'),
-      d('M2', P, 2, 20, 1, 'tail', 'IBN', 'VDD', 'VDD', 'one unit, 5 nA tail'),
+      d('M2', P, 2, 20, 1, 'tail', 'IBN', 'VDD', 'VDD', 'two strings of two units, 5 nA tail', 2, 'tail_stack_a', 'series unit'),
+      d('M2', P, 2, 20, 1, 'tail', 'IBN', 'VDD', 'VDD', 'second string, four units against mismatch', 2, 'tail_stack_b', 'series unit'),
     ]),
     dict(title='==== input pair ====', devs=[
       d('M3', PL, 40, 20, 4, 'fold_a', 'INP', 'tail', 'tail', 'large WL for offset, deep weak inversion'),
@@ -76,15 +77,18 @@ gatecm = dict(
       d('M3', P, 16, 20, 8, 'tail_b', 'IBN', 'VDD', 'VDD', '40 nA sense tail'),
     ]),
     dict(title='==== sense pairs ====', devs=[
-      d('M4', PL, 0.42, 20, 1, 'gate_sum', 'GA', 'tail_a', 'tail_a', 'narrow and long, strong inversion for range'),
-      d('M5', PL, 0.42, 20, 1, 'ref_sum', 'VG_CM', 'tail_a', 'tail_a', 'narrow and long, strong inversion for range'),
-      d('M6', PL, 0.42, 20, 1, 'gate_sum', 'GB', 'tail_b', 'tail_b', 'narrow and long, strong inversion for range'),
-      d('M7', PL, 0.42, 20, 1, 'ref_sum', 'VG_CM', 'tail_b', 'tail_b', 'narrow and long, strong inversion for range'),
+      d('M4', PL, 0.84, 20, 1, 'gate_sum', 'GA', 'tail_a', 'tail_a', 'two in series, L 40, strong inversion for range', 2, 'sense_m4_stack', 'series unit, area against offset'),
+      d('M5', PL, 0.84, 20, 1, 'ref_sum', 'VG_CM', 'tail_a', 'tail_a', 'two in series, L 40, strong inversion for range', 2, 'sense_m5_stack', 'series unit, area against offset'),
+      d('M6', PL, 0.84, 20, 1, 'gate_sum', 'GB', 'tail_b', 'tail_b', 'two in series, L 40, strong inversion for range', 2, 'sense_m6_stack', 'series unit, area against offset'),
+      d('M7', PL, 0.84, 20, 1, 'ref_sum', 'VG_CM', 'tail_b', 'tail_b', 'two in series, L 40, strong inversion for range', 2, 'sense_m7_stack', 'series unit, area against offset'),
     ]),
     dict(title='==== control current ====', devs=[
-      d('M8', N, 2, 10, 1, 'gate_sum', 'gate_sum', 'VSS', 'VSS', 'diode for gate side sum'),
-      d('M9', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'copy into CMC, one of two'),
-      d('M10', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'copy into CMC, one of two'),
+      d('M8', N, 2, 10, 1, 'gate_sum', 'gate_sum', 'VSS', 'VSS', 'diode for gate side sum, two strings of two', 2, 'sum_diode_a', 'series unit'),
+      d('M8', N, 2, 10, 1, 'gate_sum', 'gate_sum', 'VSS', 'VSS', 'second string, four units against offset', 2, 'sum_diode_b', 'series unit'),
+      d('M9', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'copy into CMC, one of two, as M8', 2, 'cmc_copy_a_a', 'series unit'),
+      d('M9', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'second string, four units against offset', 2, 'cmc_copy_a_b', 'series unit'),
+      d('M10', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'copy into CMC, one of two, as M8', 2, 'cmc_copy_b_a', 'series unit'),
+      d('M10', N, 2, 10, 1, 'CMC', 'gate_sum', 'VSS', 'VSS', 'second string, four units against offset', 2, 'cmc_copy_b_b', 'series unit'),
       d('M11', P, 28, 20, 14, 'CMC', 'IBN', 'VDD', 'VDD', '70 nA offset current'),
       d('M12', P, 5, 20, 1, 'CMC', 'CMC', 'VDD', 'VDD', 'CMC diode, one loopgm source unit', 4, 'cmc_stack_a', 'series element, L 80 in all'),
       d('M13', P, 5, 20, 1, 'CMC', 'CMC', 'VDD', 'VDD', 'CMC diode, one loopgm source unit', 4, 'cmc_stack_b', 'series element, L 80 in all'),
@@ -93,7 +97,8 @@ gatecm = dict(
     ]),
     dict(title='==== start-up detector ====', devs=[
       d('M28', N, 2, 10, 1, 'ref_sum', 'ref_sum', 'VSS', 'VSS', 'diode for reference side sum'),
-      d('M29', N, 2, 10, 1, 'start', 'gate_sum', 'VSS', 'VSS', 'copy of gate side sum'),
+      d('M29', N, 2, 10, 1, 'start', 'gate_sum', 'VSS', 'VSS', 'copy of gate side sum, as M8', 2, 'start_copy_a', 'series unit'),
+      d('M29', N, 2, 10, 1, 'start', 'gate_sum', 'VSS', 'VSS', 'second string, four units against offset', 2, 'start_copy_b', 'series unit'),
       d('M30', P, 14.8, 20, 7, 'start', 'IBN', 'VDD', 'VDD', '37 nA, 3 nA under the gate side sum at rest'),
       d('M31', P, 0.42, 4, 1, 'run', 'start', 'VDD', 'VDD', 'inverter, long L limits crossover current'),
       d('M32', N, 0.42, 4, 1, 'run', 'start', 'VSS', 'VSS', 'inverter, long L limits crossover current'),
