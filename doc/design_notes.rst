@@ -290,6 +290,18 @@ both imbalance signs, and the table takes the worst sample. Each sample's
 corner, supply, temperature, imbalance and seed are checked against the
 noise run.
 
+5.8 Carrier gain from the simulator's own time steps
+----------------------------------------------------
+
+The recovery bench leaves the time step to ngspice, because a fixed 2 us
+step tripled the run time of its carrier-free spans. The carrier then has about
+ten uneven points a period, and the trapezoidal Fourier routine read the
+gain 0.05 to 0.3 dB low and Vin 7.6% high at tt, while a 1 us run of the
+same windows agreed with the function bench. The samples themselves were
+accurate: a least-squares fit of a sine, a constant and a ramp to the same
+points gave 46.231 and 46.206 dB against 46.229 and 46.205 dB from the
+1 us run. The recovery figures now come from that fit.
+
 6. Core layout
 ==============
 

@@ -7,7 +7,8 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_data fourier thd_dbc settle_time loop_margins unwrapped_phases \
         tian_loop injection_loop magnitude_at least value_at falling_edges held_samples \
-        sample_fourier sample_thd_dbc largest_magnitude
+        sample_fourier sample_thd_dbc largest_magnitude slice mean sine_fit window_fits \
+        recovery_time
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -320,6 +321,183 @@ proc measure::settle_time {times values tolerance mean_from mean_to} {
         }
     }
     return $last
+}
+
+# ----------------------------------------------------------------------------
+# Recovery
+# ----------------------------------------------------------------------------
+# The time points and values that lie inside [from, to], as two lists.
+proc measure::slice {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "slice needs equal lists of times and values"
+    }
+    set first [expr {[lsearch -bisect -real $times $from] + 1}]
+    if {$first > 0 && [lindex $times [expr {$first - 1}]] == $from} {
+        incr first -1
+    }
+    set last [lsearch -bisect -real $times $to]
+    if {$last - $first < 1} {
+        error "fewer than two data points lie in $from to $to s"
+    }
+    return [list [lrange $times $first $last] [lrange $values $first $last]]
+}
+
+# Mean of v over [from, to], by trapezoidal integration with the steps
+# clipped to the window, as in fourier.
+proc measure::mean {times values from to} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "mean needs equal lists of times and values"
+    }
+    if {$to <= $from} {
+        error "mean needs from < to"
+    }
+    if {[lindex $times 0] > $from + 1e-12 || [lindex $times end] < $to - 1e-12} {
+        error "the data ([lindex $times 0] to [lindex $times end] s) does not cover $from to $to s"
+    }
+    set first [expr {max([lsearch -bisect -real $times $from], 0)}]
+    set area 0.0
+    set time0 [lindex $times $first]
+    set value0 [lindex $values $first]
+    foreach time [lrange $times [expr {$first + 1}] end] value [lrange $values [expr {$first + 1}] end] {
+        set start [expr {max($time0, $from)}]
+        set stop [expr {min($time, $to)}]
+        if {$stop > $start && $time > $time0} {
+            set slope [expr {($value - $value0) / ($time - $time0)}]
+            set area [expr {$area + 0.5 * ($stop - $start) * \
+                ($value0 + $slope * ($start - $time0) + $value0 + $slope * ($stop - $time0))}]
+        }
+        if {$time >= $to} {
+            break
+        }
+        set time0 $time
+        set value0 $value
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Least-squares fit of a cos + b sin + c + d (t - from) at f0 to the
+# samples inside [from, to]. Returns the amplitude, the phase (degrees,
+# cosine reference) and the mean of the fitted line over the window. The
+# samples are the simulator's own time points, so the fit needs no uniform
+# grid, and the line keeps a drifting DC level out of the amplitude.
+proc measure::sine_fit {times values f0 from to} {
+    variable pi
+    if {[llength $times] != [llength $values]} {
+        error "sine_fit needs equal lists of times and values"
+    }
+    if {$to <= $from || $f0 <= 0} {
+        error "sine_fit needs from < to and f0 > 0"
+    }
+    set omega [expr {2.0 * $pi * $f0}]
+    set size 4
+    for {set row 0} {$row < $size} {incr row} {
+        set right($row) 0.0
+        for {set column 0} {$column < $size} {incr column} {
+            set matrix($row,$column) 0.0
+        }
+    }
+    set count 0
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        incr count
+        set basis [list [expr {cos($omega * $time)}] [expr {sin($omega * $time)}] 1.0 \
+            [expr {($time - $from) / ($to - $from)}]]
+        for {set row 0} {$row < $size} {incr row} {
+            set right($row) [expr {$right($row) + [lindex $basis $row] * $value}]
+            for {set column 0} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+        }
+    }
+    if {$count < 8 || ($to - $from) * $f0 < 0.999} {
+        error "sine_fit needs at least one period and eight samples in $from to $to s ($count found)"
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {
+                set best $row
+            }
+        }
+        if {abs($matrix($best,$pivot)) < 1e-12 * $count} {
+            error "the samples in $from to $to s do not determine a sine"
+        }
+        for {set column 0} {$column < $size} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        set swap $right($pivot)
+        set right($pivot) $right($best)
+        set right($best) $swap
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column < $size} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+            set right($row) [expr {$right($row) - $factor * $right($pivot)}]
+        }
+    }
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum $right($row)
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - $matrix($row,$column) * $solution($column)}]
+        }
+        set solution($row) [expr {$sum / $matrix($row,$row)}]
+    }
+    set a $solution(0)
+    set b $solution(1)
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / $pi}] \
+        [expr {$solution(2) + 0.5 * $solution(3)}]]
+}
+
+# Sine fits over consecutive windows of the given span from "from" on, as
+# {end amplitude mean} triples.
+proc measure::window_fits {times values f0 from to span} {
+    if {$span <= 0 || $to - $from < $span * (1 - 1e-9)} {
+        error "window_fits needs at least one window of $span s in $from to $to s"
+    }
+    set series {}
+    for {set index 1} {$from + $index * $span <= $to + 1e-9 * $span} {incr index} {
+        set end [expr {$from + $index * $span}]
+        set start [expr {$end - $span}]
+        lassign [slice $times $values $start $end] part_times part_values
+        lassign [sine_fit $part_times $part_values $f0 $start $end] amplitude phase mean
+        lappend series [list $end $amplitude $mean]
+    }
+    return $series
+}
+
+# Time after "from" at which a series of {time value} pairs is back within
+# tolerance of the reference for good: the time of the last pair outside
+# the band. 0 if no pair after "from" lies outside, and the last time if
+# the series ends outside.
+proc measure::recovery_time {series reference tolerance from} {
+    if {[llength $series] == 0} {
+        error "no values to judge"
+    }
+    if {![string is double -strict $reference] || ![string is double -strict $tolerance] || $tolerance <= 0} {
+        error "recovery_time needs a numeric reference and a positive tolerance"
+    }
+    set last $from
+    foreach pair $series {
+        if {[llength $pair] != 2} {
+            error "'$pair' is not a pair of time and value"
+        }
+        lassign $pair time value
+        if {![string is double -strict $time] || ![string is double -strict $value]
+                || [catch {expr {abs($time) + abs($value)}}]} {
+            error "'$pair' is not a pair of numbers"
+        }
+        if {$time > $from && abs($value - $reference) > $tolerance} {
+            set last $time
+        }
+    }
+    return [expr {$last - $from}]
 }
 
 # ----------------------------------------------------------------------------

@@ -214,6 +214,172 @@ proc post_sampled {folder {periods 8}} {
 }
 
 # ----------------------------------------------------------------------------
+# Recovery
+# ----------------------------------------------------------------------------
+# Event times of benches/recovery.sp, whole carrier periods from zero.
+set recovery_events {
+    vbr_up         12e-3
+    vbr_down       23e-3
+    bias_off       34e-3
+    bias_on        39e-3
+    carrier_on     50e-3
+    overload_from  51e-3
+    overload_to    56e-3
+    stop           67e-3
+}
+
+# The bench's stimulus is read back from the data, so that a deck whose
+# events moved fails here instead of judging the wrong span.
+proc check_events {data events} {
+    set times [dict get $data scale]
+    set vbr [dict get $data vbr]
+    set bias [dict get $data bias]
+    set vin [dict get $data vin]
+    set low [measure::mean $times $vbr [expr {[dict get $events vbr_up] - 1e-3}] [dict get $events vbr_up]]
+    set high [measure::mean $times $vbr [expr {[dict get $events vbr_down] - 1e-3}] [dict get $events vbr_down]]
+    set back [measure::mean $times $vbr [expr {[dict get $events bias_off] - 1e-3}] [dict get $events bias_off]]
+    if {abs($high / $low - 1.05) > 0.005 || abs($back / $low - 1.0) > 0.001} {
+        error "VBR reads $low, $high and $back V around its step, not a 5% step up and back"
+    }
+    set on [measure::mean $times $bias [expr {[dict get $events bias_off] - 1e-3}] [dict get $events bias_off]]
+    set off [measure::mean $times $bias [expr {[dict get $events bias_on] - 1e-3}] [dict get $events bias_on]]
+    if {$on < 0.3 || $off > 0.05} {
+        error "IBIAS reads $on V before its loss and $off V during it"
+    }
+    set period [expr {1.0 / $::carrier}]
+    set amplitudes {}
+    foreach name {carrier_on overload_from overload_to} {
+        set to [dict get $events $name]
+        lappend amplitudes [lindex [measure::sine_fit $times $vin $::carrier [expr {$to - 10 * $period}] $to] 0]
+    }
+    lassign $amplitudes before small large
+    if {$small <= 0 || abs($large / $small - 20.0) > 1.0 || $before > 0.01 * $small} {
+        error "the carrier reads $before, $small and $large V before, at and in the overload, not off, then 1 to 20"
+    }
+}
+
+# Names outside the running windows at the end of a span: a channel stuck
+# in a wrong state can look settled.
+proc stuck_names {data to} {
+    set times [dict get $data scale]
+    set stuck {}
+    foreach name {vout_vcm vin preamp_cm} {
+        if {$name eq "vout_vcm"} {
+            set values {}
+            foreach out [dict get $data vout] reference [dict get $data vcm] {
+                lappend values [expr {$out - $reference}]
+            }
+        } else {
+            set values [dict get $data $name]
+        }
+        lassign [measure::slice $times $values [expr {$to - 1e-3}] $to] part_times part_values
+        set final [measure::mean $part_times $part_values [lindex $part_times 0] [lindex $part_times end]]
+        lassign [dict get $::windows $name] low high
+        if {$final < $low || $final > $high} {
+            lappend stuck $name
+        }
+    }
+    return $stuck
+}
+
+# VOUT within 5 mV of its mean over the last millisecond before the next
+# event, counted from the event. A stuck channel counts as never settled.
+proc event_settle {data label from to} {
+    lassign [measure::slice [dict get $data scale] [dict get $data vout] $from $to] times vout
+    set settle [expr {[measure::settle_time $times $vout 5e-3 [expr {$to - 1e-3}] [lindex $times end]] - $from}]
+    set stuck [stuck_names $data $to]
+    if {[llength $stuck] > 0} {
+        puts "stuck after $label: [join $stuck {, }] outside the running window"
+        set settle [expr {$to - $from}]
+    }
+    return [expr {max($settle, 0.0)}]
+}
+
+# The VBR and IBIAS events run without a carrier, so VOUT settles as it is.
+# The overload has the carrier on throughout. There the residual is settled
+# as its mean over each carrier period, the DC that the balance loop acts
+# on, within the 5 mV output band referred to the input. The carrier is
+# judged by its gain over two-period windows against the gain before the
+# overload. Both come from sine fits, since the carrier is resolved by the
+# simulator's own time steps (about ten a period).
+proc post_recovery {folder} {
+    set events $::recovery_events
+    set data [measure::read_data [file join $folder recovery.out] \
+        {vout vcm vin preamp_cm vbr bias idd ibr gate_a gate_b}]
+    set times [dict get $data scale]
+    if {[lindex $times end] < [dict get $events stop] - 1e-9} {
+        error "the data ends at [lindex $times end] s, before the bench's last event window"
+    }
+    check_events $data $events
+    set period [expr {1.0 / $::carrier}]
+
+    # VBR step up and back
+    set up [event_settle $data "the VBR step up" [dict get $events vbr_up] [dict get $events vbr_down]]
+    set down [event_settle $data "the VBR step down" [dict get $events vbr_down] [dict get $events bias_off]]
+    puts [format "vbr_up_settle_ms = %.6g" [expr {1e3 * $up}]]
+    puts [format "vbr_down_settle_ms = %.6g" [expr {1e3 * $down}]]
+    puts [format "vbr_settle_ms = %.6g" [expr {1e3 * [measure::largest_magnitude [list $up $down]]}]]
+
+    # IBIAS lost and restored
+    set off_from [expr {[dict get $events bias_on] - 1e-3}]
+    set on_from [expr {[dict get $events bias_off] - 1e-3}]
+    foreach name {idd ibr} {
+        set running($name) [measure::mean $times [dict get $data $name] $on_from [dict get $events bias_off]]
+        set lost($name) [measure::mean $times [dict get $data $name] $off_from [dict get $events bias_on]]
+    }
+    puts [format "idd_running_ua = %.6g" [expr {1e6 * $running(idd)}]]
+    puts [format "ibr_running_ua = %.6g" [expr {1e6 * $running(ibr)}]]
+    puts [format "idd_bias_off_ua = %.6g" [expr {1e6 * $lost(idd)}]]
+    puts [format "ibr_bias_off_ua = %.6g" [expr {1e6 * $lost(ibr)}]]
+    puts [format "supply_bias_off_ua = %.6g" [expr {1e6 * ($lost(idd) + $lost(ibr))}]]
+    set restart [event_settle $data "IBIAS returning" [dict get $events bias_on] [dict get $events carrier_on]]
+    puts [format "bias_settle_ms = %.6g" [expr {1e3 * $restart}]]
+
+    # reference before the overload
+    set vout [dict get $data vout]
+    set vin [dict get $data vin]
+    set reference_to [dict get $events overload_from]
+    set reference_from [expr {$reference_to - 11 * $period}]
+    lassign [carrier_gain $times $vout $vin $reference_from $reference_to] reference residual
+    set band [expr {5e-3 / pow(10.0, $reference / 20.0)}]
+    puts [format "gain_reference_db = %.6g" $reference]
+    puts [format "residual_reference_uv = %.6g" [expr {1e6 * $residual}]]
+    puts [format "residual_band_uv = %.6g" [expr {1e6 * $band}]]
+
+    # after the overload
+    set from [dict get $events overload_to]
+    set to [dict get $events stop]
+    set outputs [measure::window_fits $times $vout $::carrier $from $to [expr {2 * $period}]]
+    set inputs [measure::window_fits $times $vin $::carrier $from $to [expr {2 * $period}]]
+    set gains {}
+    set residuals {}
+    foreach output $outputs input $inputs {
+        lassign $output end out_amplitude
+        lassign $input end in_amplitude in_mean
+        if {$in_amplitude < 1e-6} {
+            error "no carrier at the input in the window ending at $end s"
+        }
+        lappend gains [list $end [expr {20.0 * log10($out_amplitude / $in_amplitude)}]]
+        lappend residuals [list $end $in_mean]
+    }
+    set final [lindex [carrier_gain $times $vout $vin [expr {$to - 22 * $period}] $to] 0]
+    puts [format "gain_final_db = %.6g" $final]
+    puts [format "overload_gain_error_db = %.6g" [expr {abs($final - $reference)}]]
+    puts [format "overload_gain_ms = %.6g" [expr {1e3 * [measure::recovery_time $gains $reference 0.5 $from]}]]
+    puts [format "overload_balance_ms = %.6g" [expr {1e3 * [measure::recovery_time $residuals $residual $band $from]}]]
+}
+
+# Carrier gain in dB of VOUT over Vin and the mean of Vin over a window.
+proc carrier_gain {times vout vin from to} {
+    lassign [measure::sine_fit $times $vout $::carrier $from $to] out
+    lassign [measure::sine_fit $times $vin $::carrier $from $to] in phase mean
+    if {$in < 1e-6} {
+        error "no carrier at the input in $from to $to s"
+    }
+    return [list [expr {20.0 * log10($out / $in)}] $mean]
+}
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -223,7 +389,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder $env(SIGNOFF_DIR)
     }
     if {$bench eq "" || $folder eq "" || [info commands post_$bench] eq ""} {
-        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability FOLDER"
+        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability|recovery FOLDER"
         exit 2
     }
     if {[catch {post_$bench $folder} message]} {

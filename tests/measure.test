@@ -137,6 +137,63 @@ proc post_sampled_figures {folder} {
     return $figures
 }
 
+# Waveform file as the recovery bench writes it, with known answers. VOUT
+# settles exponentially after each VBR edge ({amplitude tau} in V and s)
+# and after IBIAS returns, the residual decays after the overload, and the
+# carrier gain recovers as 200 * final * (1 - 0.5 exp(-t / 2 ms)).
+proc recovery_file {folder {step 0.05} {up {0.05 1e-3}} {down {-0.03 2e-3}} {final 0.98}} {
+    set channel [open [file join $folder recovery.out] w]
+    puts $channel " time vout vcm vin preamp_cm vbr bias idd ibr gate_a gate_b"
+    set base 0.815
+    set time 0.0
+    while {$time <= 67e-3 + 1e-12} {
+        set vbr 1.8
+        set bias 0.98
+        set idd 120e-6
+        set ibr 50e-6
+        set vout $base
+        set residual 30e-6
+        set carrier 0.0
+        set gain 200.0
+        if {$time >= 12e-3 && $time < 23e-3} {
+            set vbr [expr {1.8 * (1 + $step)}]
+            lassign $up amplitude tau
+            set vout [expr {$base + $amplitude * exp(-($time - 12e-3) / $tau)}]
+        } elseif {$time >= 23e-3 && $time < 34e-3} {
+            lassign $down amplitude tau
+            set vout [expr {$base + $amplitude * exp(-($time - 23e-3) / $tau)}]
+        } elseif {$time >= 34e-3 && $time < 39e-3} {
+            set bias 0.0
+            set idd 5e-6
+            set ibr 30e-6
+            set vout 0.3
+        } elseif {$time >= 39e-3 && $time < 50e-3} {
+            set vout [expr {$base + (0.3 - $base) * exp(-($time - 39e-3) / 1.5e-3)}]
+        } elseif {$time >= 50e-3} {
+            set carrier [expr {($time >= 51e-3 && $time < 56e-3 ? 20e-3 : 1e-3) * sin(2.0 * $::pi * 22e3 * $time)}]
+            if {$time >= 56e-3} {
+                set residual [expr {30e-6 + 200e-6 * exp(-($time - 56e-3) / 1e-3)}]
+                set gain [expr {200.0 * $final * (1 - 0.5 * exp(-($time - 56e-3) / 2e-3))}]
+            }
+            set vout [expr {$base + $gain * $carrier}]
+        }
+        puts $channel [format " %.12e %.9e 0.81 %.9e 0.557 %.9e %.3f %.9e %.9e 0.7 0.88" \
+            $time $vout [expr {$residual + $carrier}] $vbr $bias $idd $ibr]
+        set time [expr {$time < 50e-3 - 1e-12 ? $time + 20e-6 : $time + 1e-6}]
+    }
+    close $channel
+}
+
+# Runs a post-processing step on a folder and returns its figures.
+proc post_figures {bench folder} {
+    set output [exec tclsh [file join $::here .. tcl post.tcl] $bench $folder]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # ----------------------------------------------------------------------------
 # Data files
 # ----------------------------------------------------------------------------
@@ -389,6 +446,180 @@ test settle-3 {a trace still moving at the end never settles} -body {
 test settle-4 {data that ends before the mean window fails} -body {
     measure::settle_time {0 1e-3 2e-3} {1 1 1} 5e-3 25e-3 30e-3
 } -returnCodes error -match glob -result {*before the mean window*}
+
+# ----------------------------------------------------------------------------
+# Recovery
+# ----------------------------------------------------------------------------
+
+test slice-1 {points inside a window, edges on and between points} -body {
+    list [measure::slice {0 1 2 3 4} {a b c d e} 1 3] [measure::slice {0 1 2 3 4} {a b c d e} 0.5 3.5]
+} -result {{{1 2 3} {b c d}} {{1 2 3} {b c d}}}
+
+test slice-2 {a window with fewer than two points fails} -body {
+    measure::slice {0 1 2 3 4} {a b c d e} 1.2 1.8
+} -returnCodes error -match glob -result {fewer than two data points*}
+
+test mean-1 {mean of a ramp over a window that misses the grid} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set values {}
+    foreach time $times {
+        lappend values [expr {2.0 * $time}]
+    }
+    list [format %.6f [measure::mean $times $values 2.5 3.5]] [format %.6f [measure::mean $times $values 0 10]]
+} -result {6.000000 10.000000}
+
+test mean-2 {a window that the data does not cover fails} -body {
+    measure::mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -match glob -result {*does not cover*}
+
+# Sparse, unevenly spaced time points, about ten a carrier period, as the
+# simulator takes them.
+proc sparse_times {to} {
+    set times {}
+    set time 0.0
+    set index 0
+    while {$time <= $to} {
+        lappend times $time
+        set time [expr {$time + [lindex {3.1e-6 5.7e-6 4.4e-6 6.2e-6 2.9e-6} [expr {$index % 5}]]}]
+        incr index
+    }
+    return $times
+}
+
+test sine-fit-1 {amplitude, phase and mean from sparse uneven samples with a drifting DC} -body {
+    set values {}
+    set times [sparse_times 1e-3]
+    foreach time $times {
+        lappend values [expr {0.8 + 40.0 * $time + 0.2 * cos(2.0 * $pi * 22e3 * $time - $pi / 2)}]
+    }
+    set to [expr {10 / 22e3}]
+    lassign [measure::sine_fit $times $values 22e3 0 $to] amplitude phase mean
+    list [format %.5f $amplitude] [format %.2f $phase] [format %.5f $mean]
+} -result [list 0.20000 -90.00 [format %.5f [expr {0.8 + 20.0 * 10 / 22e3}]]]
+
+test sine-fit-2 {a window shorter than a period or with few samples fails} -body {
+    set times [sparse_times 1e-3]
+    set values [lrepeat [llength $times] 0.8]
+    list [catch {measure::sine_fit $times $values 22e3 0 20e-6} first] $first \
+        [catch {measure::sine_fit {0 10e-6 20e-6 30e-6 40e-6 50e-6} {1 2 3 4 5 6} 22e3 0 50e-6} second] $second
+} -result {1 {sine_fit needs at least one period and eight samples in 0 to 20e-6 s (5 found)} 1 {sine_fit needs at least one period and eight samples in 0 to 50e-6 s (6 found)}}
+
+test window-fits-1 {window fits follow a carrier step from 0.2 to 0.1 and a DC ramp} -body {
+    set period [expr {1 / 22e3}]
+    set times [sparse_times 1e-3]
+    set values {}
+    foreach time $times {
+        set share [expr {min(max(($time - 4 * $period) / (2 * $period), 0.0), 1.0)}]
+        set carrier [expr {($time < 4 * $period ? 0.2 : 0.1) * sin(2.0 * $pi * 22e3 * $time)}]
+        lappend values [expr {30e-6 + 170e-6 * $share + $carrier}]
+    }
+    set found {}
+    foreach triple [measure::window_fits $times $values 22e3 [expr {2 * $period}] [expr {8 * $period}] [expr {2 * $period}]] {
+        lassign $triple end amplitude mean
+        lappend found [format "%.1f %.4f %.2f" [expr {$end / $period}] $amplitude [expr {1e6 * $mean}]]
+    }
+    set found
+} -result {{4.0 0.2000 30.00} {6.0 0.1000 115.00} {8.0 0.1000 200.00}}
+
+test recovery-1 {the last excursion on either side sets the time, in either order} -body {
+    list [measure::recovery_time {{1 0.0} {2 0.6} {3 0.1} {4 -0.7} {5 0.2}} 0.0 0.5 0] \
+        [measure::recovery_time {{1 0.0} {2 -0.7} {3 0.1} {4 0.6} {5 0.2}} 0.0 0.5 0] \
+        [measure::recovery_time {{1 10.0} {2 10.6} {3 10.1} {4 9.3} {5 10.2}} 10.0 0.5 0.5]
+} -result {4 4 3.5}
+
+test recovery-2 {inside the band throughout, ending outside, and before the event} -body {
+    list [measure::recovery_time {{1 0.1} {2 -0.2}} 0.0 0.5 0] \
+        [measure::recovery_time {{1 0.1} {2 -0.2} {3 0.9}} 0.0 0.5 0] \
+        [measure::recovery_time {{1 3.0} {2 0.1} {3 0.2}} 0.0 0.5 1]
+} -result {0 3 0}
+
+test recovery-3 {missing or garbled series fail} -body {
+    list [catch {measure::recovery_time {} 0.0 0.5 0} first] $first \
+        [catch {measure::recovery_time {{1 0.1} {2}} 0.0 0.5 0} second] $second \
+        [catch {measure::recovery_time {{1 0.1} {2 nan}} 0.0 0.5 0} third] $third \
+        [catch {measure::recovery_time {{1 0.1}} 0.0 0 0} fourth] $fourth
+} -result {1 {no values to judge} 1 {'2' is not a pair of time and value} 1 {'2 nan' is not a pair of numbers} 1 {recovery_time needs a numeric reference and a positive tolerance}}
+
+# Settling time in ms of A exp(-t / tau) to 5 mV about its mean from 10 to
+# 11 ms, as the recovery bench takes it.
+proc settle_answer {amplitude tau} {
+    set mean [expr {$amplitude * $tau * (exp(-10e-3 / $tau) - exp(-11e-3 / $tau)) / 1e-3}]
+    set sign [expr {$amplitude > 0 ? 1.0 : -1.0}]
+    return [format %.3f [expr {-1e3 * $tau * log(($mean + $sign * 5e-3) / $amplitude)}]]
+}
+
+# Expected figures of recovery_file, from the same formulas by period.
+proc recovery_answers {final} {
+    set period [expr {1 / 22e3}]
+    set band [expr {5e-3 / 200.0}]
+    set balance 0.0
+    set recovered 0.0
+    for {set index 1} {$index <= 242} {incr index} {
+        set start [expr {($index - 1) * $period}]
+        set end [expr {$index * $period}]
+        set mean [expr {200e-6 * 1e-3 * (exp(-$start / 1e-3) - exp(-$end / 1e-3)) / $period}]
+        if {$mean > $band} {
+            set balance $end
+        }
+    }
+    for {set index 1} {$index <= 121} {incr index} {
+        set start [expr {($index - 1) * 2 * $period}]
+        set end [expr {$index * 2 * $period}]
+        set mean [expr {$final * (1 - 0.5 * 2e-3 * (exp(-$start / 2e-3) - exp(-$end / 2e-3)) / (2 * $period))}]
+        if {abs(20 * log10($mean)) > 0.5} {
+            set recovered $end
+        }
+    }
+    set last [expr {$final * (1 - 0.5 * 2e-3 * (exp(-10e-3 / 2e-3) - exp(-11e-3 / 2e-3)) / 1e-3)}]
+    return [list [format %.3f [expr {1e3 * $balance}]] [format %.3f [expr {1e3 * $recovered}]] \
+        [format %.3f [expr {abs(20 * log10($last))}]]]
+}
+
+test post-recovery-1 {settling, supply current and overload figures of a known record} -body {
+    set folder [makeDirectory recovery_run]
+    recovery_file $folder
+    set figures [post_figures recovery $folder]
+    set found {}
+    foreach {name digits} {vbr_up_settle_ms 3 vbr_down_settle_ms 3 vbr_settle_ms 3 supply_bias_off_ua 2 \
+            idd_bias_off_ua 2 bias_settle_ms 3 gain_reference_db 3 residual_band_uv 3} {
+        lappend found [format %.${digits}f [dict get $figures $name]]
+    }
+    foreach name {overload_balance_ms overload_gain_ms overload_gain_error_db} {
+        lappend found [format %.3f [dict get $figures $name]]
+    }
+    set found
+} -result [concat [list [settle_answer 0.05 1e-3] [settle_answer -0.03 2e-3] [settle_answer -0.03 2e-3] \
+    35.00 5.00 [settle_answer -0.515 1.5e-3] 46.021 25.000] [recovery_answers 0.98]]
+
+test post-recovery-2 {the slower VBR edge is chosen in either order} -body {
+    set folder [makeDirectory recovery_swapped]
+    recovery_file $folder 0.05 {-0.03 2e-3} {0.05 1e-3}
+    set figures [post_figures recovery $folder]
+    list [format %.3f [dict get $figures vbr_up_settle_ms]] [format %.3f [dict get $figures vbr_settle_ms]]
+} -result [list [settle_answer -0.03 2e-3] [settle_answer -0.03 2e-3]]
+
+test post-recovery-3 {a record whose VBR does not step fails} -body {
+    set folder [makeDirectory recovery_flat]
+    recovery_file $folder 0.0
+    post_figures recovery $folder
+} -returnCodes error -match glob -result {*not a 5% step up and back*}
+
+test post-recovery-4 {a missing record fails} -body {
+    post_figures recovery [makeDirectory recovery_missing]
+} -returnCodes error -match glob -result {*no data file*recovery.out}
+
+test post-recovery-5 {a garbled record fails} -body {
+    set folder [makeDirectory recovery_garbled]
+    recovery_file $folder
+    set path [file join $folder recovery.out]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {" 0.557 " " nan "} $text]
+    close $channel
+    post_figures recovery $folder
+} -returnCodes error -match glob -result {*not a number*}
 
 # ----------------------------------------------------------------------------
 # Loop gain
