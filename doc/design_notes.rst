@@ -220,6 +220,21 @@ The replica current's input sat at an lvt diode's Vgs (0.42 to 0.52 V),
 which spread VBR/I_r by +8/-6%. A common-gate loop holds the input at 0.19
 to 0.26 V, and the spread is now -2.9 to +4.4% including the crossings.
 
+4.5 VG_CM replica with the bias current lost
+--------------------------------------------
+
+With IBIAS at zero the recovery bench reads 195 uA drawn from VBR (not
+counting the bridge) at tt, against 47 uA running, and 134 and 477 uA at
+slow_cold and fast_hot (`signoff sim signoff/huab.toml recovery`, core
+extracted, bias from its schematic). The core stops, so MP13 and MP14 no
+longer feed the replica's common-gate loop and MN26 turns off. Nothing
+then holds replica_gate, which drifts up from 0.48 to 0.58 V, and MN24 and
+MN25 sink as hard as the MP12 diodes allow while VG_CM falls from 0.79 to
+0.33 V. The channel still settles 4.1 to 5.8 ms after the current returns,
+so no row is missed. A weak pull-down on replica_gate while the core is
+off (an NMOS driven from start_enable) would turn the replica off with the
+rest of the bias. It has not been tried.
+
 5. Testbenches and measurements
 ===============================
 
