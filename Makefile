@@ -2,7 +2,7 @@
 # Makefile: HUAB netlists, main simulation, tests and sign-off
 # ============================================================================
 
-CELLS      := balpair preamp gainamp gainreplica gainfb loopgm gatecm bias
+CELLS      := balpair preamp gainamp gainreplica gainfb loopgm gatecm bias bias_loops
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
@@ -82,7 +82,7 @@ CROSSINGS := ss_cold_high_supply_low_rc ss_cold_high_supply ss_cold_low_rc ss_ho
 SKEWED    := $(filter fs_% sf_%,$(CROSSINGS))
 
 crossings: netlist layout
-	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability startup power function bias_start \
+	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability bias_loops startup power function bias_start \
 	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
 	$(SIGNOFF) sim sweeps/crossings.toml thd --corner $$(echo $(SKEWED) | tr ' ' ,) --samples 30 -j 7 \
 	    --out build/signoff/crossings.thd

@@ -25,6 +25,7 @@ namespace eval characteristics {
         loop_crossover_fast_cold "Balance loop crossover, ff cold"       "-20 C, 1.62 and 1.98 V, low RC"                 "≤ 200"     extracted
         loop_phase_margin        "Balance loop phase margin"             "±1%"                                            "≥ 60"      extracted
         amplifier_stability      "Gain stage and gate CM loop margin"    "least of the two loops"                         "≥ 60"      extracted
+        bias_loop_stability      "Bias core and VG_CM replica margin"    "least of the two loops"                         "≥ 60"      extracted
         startup                  "Start-up time"                         "10 us and 1 ms supply ramps, output within 5 mV" "≤ 10"     extracted
         startup_part_imbalance   "Start-up time, part imbalance"         "0, ±0.3%, ±0.5%, both ramps"                    "≤ 10"      extracted
         bias_startup             "Bias settling"                         "within 5% after the supply ramp"                "≤ 1000"    extracted

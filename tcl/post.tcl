@@ -120,20 +120,39 @@ proc post_loop {folder} {
     puts [format "pm_deg = %.6g" [dict get $margins pm]]
 }
 
+# Crossover and margin of one Tian probe from its two runs, RUN1 and RUN2.
+proc tian_margins {folder run1 run2} {
+    set run1 [measure::read_data [file join $folder $run1] {v1 i1}]
+    set run2 [measure::read_data [file join $folder $run2] {v2 i2}]
+    if {[dict get $run1 scale] ne [dict get $run2 scale]} {
+        error "the two probe runs have different frequencies"
+    }
+    set gain [measure::tian_loop [dict get $run1 v1] [dict get $run1 i1] \
+        [dict get $run2 v2] [dict get $run2 i2]]
+    return [measure::loop_margins [dict get $run1 scale] $gain]
+}
+
 proc post_stability {folder} {
     set margins {}
     foreach loop {gain mirror cm} {
         foreach setting {0 0.01 -0.01} {
-            set run1 [measure::read_data [file join $folder ${loop}_run1_$setting] {v1 i1}]
-            set run2 [measure::read_data [file join $folder ${loop}_run2_$setting] {v2 i2}]
-            set gain [measure::tian_loop [dict get $run1 v1] [dict get $run1 i1] \
-                [dict get $run2 v2] [dict get $run2 i2]]
-            set found [measure::loop_margins [dict get $run1 scale] $gain]
+            set found [tian_margins $folder ${loop}_run1_$setting ${loop}_run2_$setting]
             set label [string map {- minus . p} $setting]
             puts [format "fc_%s_%s_hz = %.6g" $loop $label [dict get $found fc]]
             puts [format "pm_%s_%s_deg = %.6g" $loop $label [dict get $found pm]]
             lappend margins [dict get $found pm]
         }
+    }
+    puts [format "pm_deg = %.6g" [measure::least $margins]]
+}
+
+proc post_bias_loops {folder} {
+    set margins {}
+    foreach loop {core replica} {
+        set found [tian_margins $folder ${loop}_run1 ${loop}_run2]
+        puts [format "fc_%s_hz = %.6g" $loop [dict get $found fc]]
+        puts [format "pm_%s_deg = %.6g" $loop [dict get $found pm]]
+        lappend margins [dict get $found pm]
     }
     puts [format "pm_deg = %.6g" [measure::least $margins]]
 }
@@ -223,7 +242,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder $env(SIGNOFF_DIR)
     }
     if {$bench eq "" || $folder eq "" || [info commands post_$bench] eq ""} {
-        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability FOLDER"
+        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability|bias_loops FOLDER"
         exit 2
     }
     if {[catch {post_$bench $folder} message]} {

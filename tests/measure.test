@@ -445,4 +445,72 @@ test tian-1 {Tian probe on a simulated two-pole loop} -body {
         [format %.1f [measure::magnitude_at [dict get $run1 scale] $loop 10.0]]
 } -result {1 1 40.0}
 
+# Tian run files of an ideal loop T with a driving node of zero impedance
+# and a probe node that draws no current: v1 = 1 / (1 + T), i1 = 0, v2 = 0,
+# i2 = 1.
+proc write_tian_runs {folder name frequencies loop} {
+    set run1 [open [file join $folder ${name}_run1] w]
+    set run2 [open [file join $folder ${name}_run2] w]
+    puts $run1 " frequency v1 v1 i1 i1"
+    puts $run2 " frequency v2 v2 i2 i2"
+    foreach frequency $frequencies value $loop {
+        lassign $value re im
+        set norm [expr {(1.0 + $re) ** 2 + $im ** 2}]
+        puts $run1 [format " %.12e %.12e %.12e 0 0" $frequency [expr {(1.0 + $re) / $norm}] [expr {-$im / $norm}]]
+        puts $run2 [format " %.12e 0 0 1 0" $frequency]
+    }
+    close $run1
+    close $run2
+}
+
+proc post_bias_loops_figures {folder} {
+    set output [exec tclsh [file join $::here .. tcl post.tcl] bias_loops $folder]
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set figures $name [format %.1f $value]
+    }
+    return $figures
+}
+
+test bias-loops-1 {each loop under its own name, the lower margin in either order} -body {
+    set results {}
+    foreach {core replica} {{1e3 3e5} {1e3 3e4} {1e3 3e4} {1e3 3e5}} {
+        set folder [makeDirectory bias_loops_[llength $results]]
+        write_tian_runs $folder core {*}[two_pole_loop 100 {*}$core]
+        write_tian_runs $folder replica {*}[two_pole_loop 100 {*}$replica]
+        set figures [post_bias_loops_figures $folder]
+        set wide [lindex [two_pole_answer 100 1e3 3e5] 1]
+        set narrow [lindex [two_pole_answer 100 1e3 3e4] 1]
+        lappend results [expr {abs([dict get $figures pm_deg] - $narrow) < 0.5}] \
+            [expr {abs([dict get $figures pm_core_deg] - ($core eq {1e3 3e5} ? $wide : $narrow)) < 0.5}] \
+            [expr {abs([dict get $figures fc_core_hz] / [lindex [two_pole_answer 100 {*}$core] 0] - 1) < 0.01}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test bias-loops-2 {a positive bias loop fails} -body {
+    set folder [makeDirectory bias_loops_positive]
+    write_tian_runs $folder core {*}[two_pole_loop 100 1e3 3e5]
+    write_tian_runs $folder replica {*}[two_pole_loop 100 1e3 3e5 -1]
+    post_bias_loops_figures $folder
+} -returnCodes error -match glob -result {*loop is positive*}
+
+test bias-loops-3 {a missing replica run fails} -body {
+    set folder [makeDirectory bias_loops_missing]
+    write_tian_runs $folder core {*}[two_pole_loop 100 1e3 3e5]
+    write_tian_runs $folder replica {*}[two_pole_loop 100 1e3 3e5]
+    file delete [file join $folder replica_run2]
+    post_bias_loops_figures $folder
+} -returnCodes error -match glob -result {*no data file*replica_run2*}
+
+test bias-loops-4 {a garbled core run fails} -body {
+    set folder [makeDirectory bias_loops_garbled]
+    write_tian_runs $folder core {*}[two_pole_loop 100 1e3 3e5]
+    write_tian_runs $folder replica {*}[two_pole_loop 100 1e3 3e5]
+    set channel [open [file join $folder core_run1] a]
+    puts $channel " 2e7 nan 0 0 0"
+    close $channel
+    post_bias_loops_figures $folder
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
