@@ -3,8 +3,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the channel, with its cause
-and the fix. Figures in sections 1 to 5 are from the schematic, and those
-in section 6 from the extracted core where they say so.
+and the fix. Figures are from the schematic, except where an entry says
+they come from the extracted core.
 
 1. Preamplifier
 ===============
@@ -187,6 +187,35 @@ common-mode changes (7.1 and 7.4) the worst of 60 runs at ss, -20 C,
 1.98 V is 9.46 ms, inside the 10 ms row but with little margin, because
 the boost fades late at high supply.
 
+3.7 Start-up runs at sub-nanosecond steps, slow NMOS at 85 C
+------------------------------------------------------------
+
+With the 1 ms ramp at +1%, the startup bench took 191 s at ss, 85 C,
+1.62 V, 378 s at fs, 85 C, 1.62 V and 510 s at fs, 85 C, 1.98 V, against
+12 to 18 s at ff and sf, 85 C and at fast_hot (extracted core, one run
+each). The slow runs spend 2,000 to 8,000 time points in the first 0.3 ms,
+where steps fall to 0.26 ns. The step pattern (0.26, 0.52, 1.04 ns, then
+0.26 ns again) is Newton failing at 2 ns and ngspice cutting the step by 8.
+
+A run saving every node at ss, 85 C, 1.62 V showed the bias nodes and
+gatecm's start-up detector moving smoothly through the 6 us in which the
+steps collapse, so neither bias loop hunts. The nodes that change
+direction there are the inner nodes of loopgm's fold diodes (fold_a_stack1
+to 3, fold_b_stack1 to 3), four L 20 nfet_01v8 in series that carry no
+current while the supply is below about 0.5 V. They chatter by about 1 mV
+at up to 0.8 V/us. In a copy of loopgm with each fold diode stack replaced
+by one L 20 device, the runs at ss, 85 C, 1.62 V and fs, 85 C, 1.98 V
+took 10 and 9 s with about 1,540 time points, while replacing the sink
+stacks instead left ss, 85 C at more than 170 s. A single device does not mirror the sink stack (1.50 instead of
+1.0 at tt), so that copy is not a fix. The fix belongs in loopgm's fold
+diodes and is not made yet.
+
+The nanoamp outputs of the bias cell showed a second effect in the same
+run. The middle nodes of MN19 with MN20 and MN21 with MN22 float while the
+ramp is low, and the gate charge of the L 16 units lifted them to 1.6 V
+with VDD at 0.47 V. Without the cascodes the run still took 168 s, and
+ILGM rose 3 to 4.5% with 7%/V of supply dependence, so the cascodes stay.
+
 4. Bias
 =======
 
@@ -219,6 +248,84 @@ and CTAT shares, and VCM stays at 0.90 to 0.93 V.
 The replica current's input sat at an lvt diode's Vgs (0.42 to 0.52 V),
 which spread VBR/I_r by +8/-6%. A common-gate loop holds the input at 0.19
 to 0.26 V, and the spread is now -2.9 to +4.4% including the crossings.
+
+4.5 Bias loop margins
+---------------------
+
+The constant-gm core (MN7 and MN9 with MN8, MP3, MP4, MP5 and R3) and
+the VG_CM replica's common-gate loop (MN24 with MN26) had no stability run.
+A probe cannot be placed inside the bias cell from a deck, because
+sign-off replaces a deck's own copy of a listed cell with the netlisted
+one. xschem/gen/bias.py therefore also types out bias_loops, the same cell
+with each loop's gate bus cut from the drains that set it and both sides
+on ports (CORE_DRIVE and CORE_SENSE, REPLICA_DRIVE and REPLICA_SENSE). The
+bias_loops bench places it in the channel with a Tian probe in each cut.
+With the probes at 0 V it is the bias cell. The figures below are from
+`signoff sim` of the bias_loops bench, bias from its schematic and the
+core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 14 18 14
+
+   * - Corner
+     - Core crossover (MHz)
+     - Core margin (deg)
+     - Replica crossover (MHz)
+     - Replica margin (deg)
+   * - tt
+     - 4.63
+     - 90.9
+     - 9.69
+     - 76.5
+   * - slow_cold
+     - 4.12
+     - 91.6
+     - 8.73
+     - 75.7
+   * - fast_hot
+     - 5.24
+     - 90.5
+     - 10.5
+     - 78.1
+   * - ss, -20 C, 1.98 V
+     - 4.12
+     - 91.6
+     - 9.85
+     - 74.3
+   * - ff, 85 C, 1.62 V
+     - 5.24
+     - 90.5
+     - 9.27
+     - 79.4
+   * - sf, -20 C, 1.62 V
+     - 4.06
+     - 92.3
+     - 8.72
+     - 76.8
+   * - fs, 85 C, 1.62 V
+     - 5.29
+     - 89.9
+     - 9.31
+     - 77.9
+   * - ss, 85 C, 1.62 V
+     - 4.10
+     - 91.0
+     - 7.66
+     - 78.0
+   * - fs, -20 C, 1.62 V
+     - 5.32
+     - 90.3
+     - 10.6
+     - 75.7
+   * - ff, -20 C, 1.98 V
+     - 4.03
+     - 91.4
+     - 9.72
+     - 74.8
+
+Both loops keep more than 74 degrees, so neither was changed. The core
+loop's DC gain is about 73 dB at tt and the replica loop's about 67 dB.
 
 5. Testbenches and measurements
 ===============================
