@@ -77,7 +77,9 @@ CROSSINGS := ss_cold_high_supply_low_rc ss_cold_high_supply ss_cold_low_rc ss_ho
              ff_hot_low_supply ff_hot_low_supply_high_rc ff_hot_high_rc ff_cold_high_supply_low_rc ff_cold_high_supply \
              tt_low_rc tt_high_rc \
              fs_cold_low_supply fs_hot_high_supply fs_hot_low_supply fs_hot_low_supply_high_rc fs_cold_high_supply \
-             sf_cold_low_supply sf_hot_high_supply sf_hot_low_supply sf_cold_high_supply
+             sf_cold_low_supply sf_hot_high_supply sf_hot_low_supply sf_cold_high_supply \
+             fs_cold_low_supply_res_high fs_cold_high_supply_res_high ff_cold_low_supply_low_rc \
+             sf_hot_high_supply_low_rc ss_hot_high_supply ss_cold_low_supply_res_low
 
 SKEWED    := $(filter fs_% sf_%,$(CROSSINGS))
 
@@ -86,6 +88,8 @@ crossings: netlist layout
 	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
 	$(SIGNOFF) sim sweeps/crossings.toml thd --corner $$(echo $(SKEWED) | tr ' ' ,) --samples 30 -j 7 \
 	    --out build/signoff/crossings.thd
+	$(SIGNOFF) sim sweeps/crossings.toml loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 30 \
+	    --at imbalance=0.01 -j 7 --out build/signoff/crossings.loop
 
 # ----------------------------------------------------------------------------
 # Model sweeps, run outside CI

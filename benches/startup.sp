@@ -16,6 +16,11 @@ xdut     vdd vbr 0 ibias bra brb inp inn vout vcm  huab
 xbridge  bra brb inp inn 0  bridge imbalance={imbalance}
 cadc     vout   0      2p
 
+* The inner nodes of loopgm's series stacks carry no current while the
+* supply is low and stall the time step at hot, slow NMOS corners. 1e14 ohm
+* from every node, against 5 Gohm at the gates, gives them a DC path.
+.option rshunt=1e14
+
 .control
 set num_threads=1
 set wr_singlescale
