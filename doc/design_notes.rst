@@ -206,9 +206,16 @@ current while the supply is below about 0.5 V. They chatter by about 1 mV
 at up to 0.8 V/us. In a copy of loopgm with each fold diode stack replaced
 by one L 20 device, the runs at ss, 85 C, 1.62 V and fs, 85 C, 1.98 V
 took 10 and 9 s with about 1,540 time points, while replacing the sink
-stacks instead left ss, 85 C at more than 170 s. A single device does not mirror the sink stack (1.50 instead of
-1.0 at tt), so that copy is not a fix. The fix belongs in loopgm's fold
-diodes and is not made yet.
+stacks instead left ss, 85 C at more than 170 s. A single device does
+not mirror the sink stack (1.50 instead of 1.0 at tt), and a bleed current
+into the fold would add its own mismatch to the gates, so the stacks stay.
+Nothing in the circuit hunts there. The floating nodes are a matter of the
+simulator's matrix, which leakage settles on silicon, so the startup bench
+gives every node 1e14 ohm to ground (rshunt), against 5 Gohm at the gates.
+With the triode replica of 4.7 in place, ten samples at +0.3 % at sf,
+85 C, 1.98 V, low RC took 86 to 476 s a run before and 24 to 67 s after,
+and their settling times agree within 0.04 ms but one (3.09 against
+2.46 ms, where the last crossing of the 5 mV band moved).
 
 The nanoamp outputs of the bias cell showed a second effect in the same
 run. The middle nodes of MN19 with MN20 and MN21 with MN22 float while the
@@ -252,32 +259,30 @@ to 0.26 V, and the spread is now -2.9 to +4.4% including the crossings.
 4.5 VG_CM replica with the bias current lost
 --------------------------------------------
 
-With IBIAS at zero the recovery bench reads 195 uA drawn from VBR (not
+With IBIAS at zero the recovery bench read 195 uA drawn from VBR (not
 counting the bridge) at tt, against 47 uA running, and 134 and 477 uA at
-slow_cold and fast_hot (`signoff sim signoff/huab.toml recovery`, core
-extracted, bias from its schematic). The core stops, so MP13 and MP14 no
-longer feed the replica's common-gate loop and MN26 turns off. Nothing
-then holds replica_gate, which drifts up from 0.48 to 0.58 V, and MN24 and
-MN25 sink as hard as the MP12 diodes allow while VG_CM falls from 0.79 to
-0.33 V. The channel still settles 4.1 to 5.8 ms after the current returns,
-so no row is missed. A weak pull-down on replica_gate while the core is
-off (an NMOS driven from start_enable) would turn the replica off with the
-rest of the bias. It has not been tried.
+slow_cold and fast_hot. The core stopped, the saturated replica's
+common-gate loop lost its bias, and its floating mirror gate let MN24 and
+MN25 sink as hard as the replica diodes allowed, while VG_CM fell from
+0.79 to 0.33 V. The triode replica of 4.7 takes its sinks from the bench
+current itself, so with IBIAS at zero they stop with the rest, and the
+channel then draws 0.002 uA at tt and 0.23 uA at fast_hot
+(`signoff sim signoff/huab.toml recovery`, core extracted).
 
 4.6 Bias loop margins
 ---------------------
 
 The constant-gm core (MN7 and MN9 with MN8, MP3, MP4, MP5 and R3) and
-the VG_CM replica's common-gate loop (MN24 with MN26) had no stability run.
-A probe cannot be placed inside the bias cell from a deck, because
-sign-off replaces a deck's own copy of a listed cell with the netlisted
-one. xschem/gen/bias.py therefore also types out bias_loops, the same cell
-with each loop's gate bus cut from the drains that set it and both sides
-on ports (CORE_DRIVE and CORE_SENSE, REPLICA_DRIVE and REPLICA_SENSE). The
-bias_loops bench places it in the channel with a Tian probe in each cut.
-With the probes at 0 V it is the bias cell. The figures below are from
-`signoff sim` of the bias_loops bench, bias from its schematic and the
-core extracted.
+the VG_CM replica loop had no stability run. A probe cannot be placed
+inside the bias cell from a deck, because sign-off replaces a deck's own
+copy of a listed cell with the netlisted one. xschem/gen/bias.py
+therefore also types out bias_loops, the same cell with the core's gate
+bus cut from the drains that set it (CORE_DRIVE and CORE_SENSE) and the
+triode replica's gates cut from VG_CM (REPLICA_SENSE). The bias_loops
+bench places it in the channel with a Tian probe in each cut. With the
+probes at 0 V it is the bias cell. The figures below are from `signoff
+sim` of the bias_loops bench, bias from its schematic and the core
+extracted, with the triode replica of 4.7.
 
 .. list-table::
    :header-rows: 1
@@ -289,58 +294,85 @@ core extracted.
      - Replica crossover (MHz)
      - Replica margin (deg)
    * - tt
-     - 4.63
-     - 90.9
-     - 9.69
-     - 76.5
+     - 4.64
+     - 91.1
+     - 1.21
+     - 71.4
    * - slow_cold
      - 4.12
-     - 91.6
-     - 8.73
-     - 75.7
+     - 91.9
+     - 1.48
+     - 73.8
    * - fast_hot
-     - 5.24
-     - 90.5
-     - 10.5
-     - 78.1
+     - 5.25
+     - 90.7
+     - 0.93
+     - 70.8
    * - ss, -20 C, 1.98 V
      - 4.12
-     - 91.6
-     - 9.85
-     - 74.3
+     - 91.9
+     - 1.49
+     - 73.8
    * - ff, 85 C, 1.62 V
      - 5.24
-     - 90.5
-     - 9.27
-     - 79.4
+     - 90.7
+     - 0.93
+     - 70.8
    * - sf, -20 C, 1.62 V
      - 4.06
-     - 92.3
-     - 8.72
-     - 76.8
-   * - fs, 85 C, 1.62 V
-     - 5.29
-     - 89.9
-     - 9.31
-     - 77.9
+     - 92.5
+     - 2.12
+     - 71.6
+   * - fs, -20 C, 1.98 V
+     - 5.33
+     - 90.5
+     - 0.95
+     - 72.6
    * - ss, 85 C, 1.62 V
      - 4.10
-     - 91.0
-     - 7.66
-     - 78.0
-   * - fs, -20 C, 1.62 V
-     - 5.32
-     - 90.3
-     - 10.6
-     - 75.7
-   * - ff, -20 C, 1.98 V
-     - 4.03
-     - 91.4
-     - 9.72
-     - 74.8
+     - 91.2
+     - 1.04
+     - 72.7
 
-Both loops keep more than 74 degrees, so neither was changed. The core
-loop's DC gain is about 73 dB at tt and the replica loop's about 67 dB.
+The core loop's DC gain is about 73 dB at tt. The replica loop first
+read 65.6 to 68.6 degrees with a 0.8 pF C1, and C1 of 1.6 pF
+(28 x 28 um) to VBR brings it above 70 degrees.
+
+4.7 Loop crossover set by a saturated replica
+---------------------------------------------
+
+The balance loop's crossover is the preamplifier gain times loopgm's
+transconductance times the bridge slope dVin/dVg, over the gate
+capacitance. A run that split these at 2 Hz over ten corners and
+crossings (mismatch off, +1%) found the bridge slope spread 3.2 to 1
+(0.023 at sf, 85 C, 1.98 V, low RC to 0.074 at fs, -20 C, 1.62 V, res
+high, cap low), against 1.25 to 1 for the preamplifier and 1.67 to 1 for
+loopgm's gm over C. The slope follows the mean Rds of the pair nearly as
+its square, and the mean Rds ran from 9.3 to 18.6 ohm, because the
+saturated 0.5/0.15 replica that set VG_CM does not follow the triode
+pair's threshold and mobility at minimum length.
+
+VG_CM now comes from a triode replica of the balancing device. Eight
+7/0.15 pfet_01v8 in series (the pair's model bin, well on VBR) carry a
+5 uA sink, and a common-gate pfet_01v8_lvt pair (MP13 and MP15 against the
+diode MP14) drives VG_CM until the stack drops what R5 drops at half the
+current. The stack's Rds is then R5/2 at every corner and supply, the
+pair's mean Rds stays near 11 ohm, and the spread of the crossover over
+the same points fell from 70 to 197 Hz to 87 to 158 Hz once R5 was set at
+195 um. R5's length centres the crossover, so that the worst sample at
+the cold fs and ff crossings stays under 200 Hz. Every source, well and
+C1 of the loop is on VBR, so VG_CM follows VBR ripple, and the replica
+draws 7.5 uA from VBR where the saturated one drew 45 uA.
+
+With mismatch the crossover at ff, -20 C, 1.98 V, low RC still spread with
+a sigma of 9 %. A run printing the factors per sample showed the slope
+carrying it (correlation 0.99 with the pair's mean Rds), and the mean Rds
+following the gate common mode's offset from VG_CM (correlation 0.85,
+6.5 mV sigma). gatecm's gate-side mirrors (M8 to M10, M29) are now two
+strings of two 2/10 units each, the replica's sinks are strings of the
+same 2/2 unit, and loopgm's tail is two strings of two units. The sigma
+of the crossover fell to 5.5 %, and over 30 samples at the four cold fs
+and ff crossings it reads 98 to 177 Hz.
 
 5. Testbenches and measurements
 ===============================
@@ -594,7 +626,7 @@ at slow_cold with a 1 ms ramp, and at ff, -20 C, 1.98 V the crossover
 spread 145 to 257 Hz over 30 samples. Four units at four times the current
 bring these to 7.98 ms and 153 to 218 Hz, at 54 uW more from VBR. The
 crossover spread is still open (signoff/pending), since the replica is a
-saturated device whose threshold runs 0.10 to 0.24 V off the triode pair.
+saturated device whose threshold runs 0.10 to 0.24 V off the triode pair. The saturated replica has since been replaced (4.7).
 
 7.6 Sample numbers between netlists
 -----------------------------------
@@ -732,11 +764,13 @@ The pull now uses the last step's VBR.
 9.1 Supply rejection below the carrier
 --------------------------------------
 
-The swept psr curve at tt shows the balanced channel worse than the plain
+The swept psr curve at tt showed the balanced channel worse than the plain
 bridge from about 70 Hz to 1.1 kHz, with a peak of -47.4 dB near 280 Hz.
-A probe run finds about -18 dB of the VBR ripple on VG_CM, and gatecm
-passes it to the gates' common mode (-19 dB) up to a few hundred hertz,
-beyond which the MIMs hold Vgs. No row judges this band, since the
-specification's rejection is at 22 kHz, so it is not fixed. The datasheet
-states the band. A VG_CM replica filtered against VBR is the fix to try,
-and it has not been tried.
+A probe run found about -18 dB of the VBR ripple on VG_CM, and gatecm
+passed it to the gates' common mode (-19 dB) up to a few hundred hertz,
+beyond which the MIMs hold Vgs. With the triode replica of 4.7 every
+device of the VG_CM loop is referred to VBR, so VG_CM carries VBR ripple
+as the pair's sources do. The row psr_below_carrier (benches/psr_sweep.sp)
+takes the worst excess of the channel over the plain bridge from 20 Hz to
+50 kHz, and reads -13.7, -12.8 and -15.1 dB at tt, slow_cold and fast_hot
+at +1 % (`signoff sim`, core extracted).
