@@ -24,7 +24,7 @@ loopgm = dict(
   banner='==== %s   balance loop transconductor ====',
   notes=['Output branches are four L 20 devices in series instead of cascodes, because the gates must work down to 0.1 V.',
          'The fold stays 1:1 to the gates. A divided copy would scale up the offset of the output branches.',
-         'BOOST_N low raises the tail fourfold at start-up and adds the matching source current to each gate.',
+         'BOOST_N low raises the tail sevenfold at start-up and adds the matching source current to each gate.',
          'The three boost devices share one switch, so they fade out together as BOOST_N ramps up and the gate common mode holds.',
          'Keep their fingers 1.5 um wide. With unequal finger widths they fall in different model bins, and the gate common mode steps by 12 mV.'],
   ports=[('iopin','VDD'),('iopin','VSS'),('ipin','INP'),('ipin','INN'),('opin','GA'),('opin','GB'),('ipin','CMC'),('ipin','PDN'),('ipin','BOOST_N'),('iopin','IBN')],
@@ -53,9 +53,9 @@ loopgm = dict(
       d('M12', N, 3.15, 4, 1, 'GB', 'PDN', 'VSS', 'VSS', '7.5 times PDN diode, 150 nA'),
     ]),
     dict(title='==== start-up boost ====', devs=[
-      d('M13', P, 6, 20, 4, 'tail', 'IBN', 'boost_source', 'VDD', 'about three units, tail near 20 nA while boosted'),
-      d('M14', P, 3, 20, 2, 'GA', 'IBN', 'boost_source', 'VDD', 'half of M13, sources the extra sink current'),
-      d('M15', P, 3, 20, 2, 'GB', 'IBN', 'boost_source', 'VDD', 'half of M13, sources the extra sink current'),
+      d('M13', P, 12, 20, 8, 'tail', 'IBN', 'boost_source', 'VDD', 'about six units, tail near 35 nA while boosted'),
+      d('M14', P, 6, 20, 4, 'GA', 'IBN', 'boost_source', 'VDD', 'half of M13, sources the extra sink current'),
+      d('M15', P, 6, 20, 4, 'GB', 'IBN', 'boost_source', 'VDD', 'half of M13, sources the extra sink current'),
       d('M16', P, 2, 1, 1, 'boost_source', 'BOOST_N', 'VDD', 'VDD', 'switch, fades out as BOOST_N ramps up'),
     ]),
   ])
