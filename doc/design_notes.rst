@@ -223,6 +223,23 @@ ramp is low, and the gate charge of the L 16 units lifted them to 1.6 V
 with VDD at 0.47 V. Without the cascodes the run still took 168 s, and
 ILGM rose 3 to 4.5% with 7%/V of supply dependence, so the cascodes stay.
 
+3.8 Start-up at the cold, low-supply ss crossing
+------------------------------------------------
+
+Ten samples at ss, -20 C, 1.62 V, res low, cap high, -0.3 %, 1 ms ramp
+settled in 5.3 to 10.7 ms (`signoff sim sweeps/crossings.toml startup
+--samples 10`, core extracted), the slowest with 51 mV of output offset.
+Near balance the two Rds are close to each other and the bridge slope is
+about 0.6 of its value at 1 % (56 against 91 Hz of crossover there), so
+after the boost the loop crept in with a 3.3 ms time constant. A larger
+boost timer capacitor (3.3 and 5.1 pF against 2.5 pF) did not help, since
+the later fade then kicked the output after the loop had settled and
+ss, -20 C, 1.98 V reached 9.7 ms. The boost now raises loopgm's tail
+seven times instead of four (M13 about six units, M14 and M15 half of it
+each, fingers still 1.5 um), and the same ten samples settle in 2.5 to
+8.3 ms. Over the 27 crossings without mismatch the slowest start-up at
+0.3 % is 6.2 ms (ff, -20 C, 1.98 V).
+
 4. Bias
 =======
 
