@@ -9,8 +9,8 @@ state in this version. A second set of cases, found later by reading the
 plan, follows in section 2, the review of the core layout plan in section
 3 and that of the first channel in section 4. Figures in sections 1 and 2
 are from the schematic with estimated wire loads, as first run. Section 5
-gives the crossings, and section 6 the review of the extracted channel's
-gain path.
+gives the crossings, section 6 the review of the extracted channel's
+gain path and section 7 that of its balance loop.
 
 1. Findings on the plan
 =======================
@@ -713,16 +713,285 @@ The hot crossings are the least, since there a sample's output offset
 takes the swing to the top (1.62 V) or bottom (1.98 V) of gainamp's
 output range.
 
-The remaining findings of that review (the balanced rejection's
-dependence on gate parasitics, the crossover spread over the crossings,
-start-up at the slow end with mismatch, rejection below the carrier, the
-bias block's own loops, and the MIM arrays' common centroid) are taken up
-with the balance loop and supply rejection work and are not run here.
+The crossover spread over the crossings, start-up at the slow end with
+mismatch, rejection below the carrier and the bias block's own loops are
+taken up in section 7. The balanced rejection's dependence on gate
+parasitics and the MIM arrays' common centroid are not taken up in
+this version.
 
-7. Not yet run
+7. Review of the extracted channel: balance loop
+================================================
+
+The balance loop was taken up with the findings of sections 5 and 6 on
+its crossover, start-up and rejection below the carrier, the bias
+block's own loops and the channel's recovery from what the rest of the
+chip does to it. The figures are from the extracted core with the other
+blocks from their schematics, in the runs named. Rows in
+signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Crossover over 200 Hz inside the range. fs, -20 C, 1.62 V, res
+       high, cap low: 198.6 Hz without mismatch, 164 to 258 Hz over 30
+       samples; 61 to 258 Hz over the range with mismatch. The saturated
+       VG_CM replica does not follow the triode pair, so the bridge slope
+       spread 3.2 to 1.
+     - Major
+     - VG_CM from a triode replica of the balancing device held at an
+       Rds of R5/2; larger gatecm mirrors, replica sinks and loopgm tail
+       against mismatch; R5 sets the centre (design notes, 4.7).
+     - Rows loop_crossover_mismatch_cold and
+       loop_phase_margin_mismatch_cold (30 samples at the four cold fs
+       and ff crossings, both signs); the crossover with 30 samples at
+       every crossing (`make crossings`, table below).
+     - Met: 97.7 to 177.3 Hz at the four cold crossings, least phase
+       margin 87.3 degrees. Over the 27 crossings 78.7 to 177.3 Hz
+       (2.25 to 1) with 30 samples at +1 %, sigma 4.2 to 9.1 Hz.
+   * - 2
+     - Start-up at the slow end. sf, 85 C, 1.98 V, low RC, 1 ms ramp:
+       9.65 ms without mismatch, 10.94 ms worst of 10 samples. Found
+       here: ss, -20 C, 1.62 V, res low, cap high, -0.3 %: 10.65 ms worst
+       of 10 samples once the crossover spread was closed, because near
+       balance the loop runs at 0.6 of its 1 % crossover.
+     - Major
+     - The crossover spread of item 1, and a sevenfold start-up boost
+       (design notes, 3.8).
+     - Row startup_mismatch_slow_end (10 samples at both crossings,
+       ±0.3 %, 1 ms ramp).
+     - Met: 2.7 to 6.2 ms at the sf crossing and 2.5 to 8.3 ms at the
+       ss crossing (`signoff sim signoff/huab_crossings.toml startup`).
+       Without mismatch over the 27 crossings at ±0.3 % and a 1 ms
+       ramp, 2.2 to 6.2 ms.
+   * - 3
+     - Rejection below the carrier worse than the plain bridge from
+       about 70 Hz to 1.1 kHz (-47 dB near 280 Hz at tt), since VG_CM
+       carried part of the VBR ripple.
+     - Major
+     - The triode replica's loop is referred to VBR in every device and
+       in its capacitor, so VG_CM follows VBR (design notes, 9.1).
+     - Row psr_below_carrier (benches/psr_sweep.sp, 20 Hz to 50 kHz,
+       ±1 %, mismatch off).
+     - Met: the channel is at least 12.8 dB better than the plain
+       bridge at every frequency at the three corners, and 11.1 dB over
+       the 27 crossings.
+   * - 4
+     - The constant-gm core and the VG_CM replica loop had no stability
+       run.
+     - Minor
+     - bias_loops, the bias cell typed out with each loop cut at ports,
+       and a bench with a Tian probe in each cut (design notes, 4.6).
+     - Row bias_loop_stability (at least 60 degrees).
+     - Met: 70.8 degrees or more at the three corners, 67.4 or more over
+       the 27 crossings (fs, -20 C, res high, cap low).
+   * - 5
+     - Start-up runs at 85 C taking hundreds of seconds (2,000 to 8,000
+       time points in the first 0.3 ms of the ramp).
+     - Minor
+     - No bias loop hunts there. The inner nodes of loopgm's series
+       stacks float while the supply is low. The startup bench gives
+       every node 1e14 ohm (design notes, 3.7).
+     - Run time of the start-up rows with samples.
+     - Met: 24 to 67 s a run at sf, 85 C, 1.98 V, low RC, where runs took
+       86 to 476 s; settling times unchanged within 0.04 ms but one
+       sample.
+   * - 6
+     - Nothing tested a carrier overload, a step of VBR or a loss of
+       the bias current.
+     - Major
+     - Recovery bench (benches/recovery.sp): 5 ms of 20 mV peak carrier,
+       a 5 % step of VBR up and down, IBIAS at zero for 5 ms.
+     - Rows overload_gain, overload_gain_recovery, overload_balance,
+       vbr_step_settle, bias_restart_settle at the three corners.
+     - Met: gain within 0.001 dB after the overload, residual back in
+       2.3 ms or less, VOUT never leaves its 5 mV band at the VBR step,
+       settled 5.1 to 6.8 ms after IBIAS returns.
+   * - 7
+     - With IBIAS at zero the saturated replica's loop lost its bias and
+       the channel drew 195 to 477 uA from VBR (found by the recovery
+       bench).
+     - Minor
+     - The triode replica's sinks come from the bench current and stop
+       with it (design notes, 4.5).
+     - recovery prints the supply current with IBIAS at zero.
+     - Met: 0.002 uA at tt, 0.23 uA at fast_hot.
+   * - 8
+     - loopgm's pair had only 0.18 to 0.26 V of Vsd at fs, 55 to 85 C,
+       1.62 V.
+     - Minor
+     - None needed. The pair works in weak inversion, where 4 UT (0.09 V
+       at -20 C, 0.12 V at 85 C) saturates it.
+     - The gain bench prints loopgm_pair_sd_v.
+     - Checked: 0.18 V least over the 27 crossings (fs, -20 C, 1.62 V).
+
+The crossover at +1 % with 30 mismatch samples at every crossing is
+listed below, from the third command of `make crossings` (extracted core,
+other blocks from their schematics). The worst is at the cold corners with
+fast PMOS and low capacitance, and the least at the slow, cold corner with
+resistors low and capacitors high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 12 14
+
+   * - Crossing
+     - Without mismatch (Hz)
+     - 30 samples (Hz)
+     - Sigma (Hz)
+     - Least margin (deg)
+   * - tt_low_rc
+     - 136
+     - 120 to 152
+     - 7.3
+     - 88.2
+   * - tt_high_rc
+     - 107
+     - 94 to 118
+     - 5.5
+     - 88.2
+   * - ss_cold_high_supply_low_rc
+     - 150
+     - 129 to 169
+     - 8.9
+     - 87.8
+   * - ss_cold_high_supply
+     - 116
+     - 100 to 130
+     - 6.6
+     - 87.9
+   * - ss_cold_low_rc
+     - 112
+     - 97 to 128
+     - 7.0
+     - 88.6
+   * - ss_cold_low_supply_res_low
+     - 91
+     - 79 to 104
+     - 5.7
+     - 88.9
+   * - ss_hot_low_supply
+     - 88
+     - 79 to 97
+     - 4.2
+     - 88.5
+   * - ss_hot_low_supply_low_rc
+     - 111
+     - 99 to 123
+     - 5.6
+     - 88.6
+   * - ss_hot_high_supply
+     - 116
+     - 103 to 127
+     - 5.3
+     - 87.9
+   * - ff_hot_low_supply
+     - 115
+     - 103 to 128
+     - 5.7
+     - 88.6
+   * - ff_hot_low_supply_high_rc
+     - 91
+     - 82 to 100
+     - 4.2
+     - 88.5
+   * - ff_hot_high_rc
+     - 119
+     - 106 to 130
+     - 5.4
+     - 87.9
+   * - ff_cold_high_supply_low_rc
+     - 158
+     - 137 to 177
+     - 9.1
+     - 87.8
+   * - ff_cold_high_supply
+     - 120
+     - 104 to 133
+     - 6.7
+     - 87.9
+   * - ff_cold_low_supply_low_rc
+     - 120
+     - 104 to 136
+     - 7.3
+     - 88.5
+   * - fs_cold_low_supply
+     - 97
+     - 84 to 111
+     - 6.1
+     - 88.9
+   * - fs_cold_high_supply
+     - 128
+     - 110 to 145
+     - 7.7
+     - 88.3
+   * - fs_cold_low_supply_res_high
+     - 114
+     - 98 to 128
+     - 6.8
+     - 88.2
+   * - fs_cold_high_supply_res_high
+     - 151
+     - 129 to 168
+     - 8.8
+     - 87.4
+   * - fs_hot_low_supply
+     - 94
+     - 84 to 105
+     - 4.8
+     - 88.9
+   * - fs_hot_low_supply_high_rc
+     - 93
+     - 83 to 102
+     - 4.4
+     - 88.5
+   * - fs_hot_high_supply
+     - 122
+     - 110 to 136
+     - 6.0
+     - 88.4
+   * - sf_cold_low_supply
+     - 104
+     - 89 to 116
+     - 6.1
+     - 88.2
+   * - sf_cold_high_supply
+     - 140
+     - 120 to 155
+     - 7.8
+     - 87.3
+   * - sf_hot_low_supply
+     - 106
+     - 95 to 116
+     - 4.9
+     - 88.1
+   * - sf_hot_high_supply
+     - 139
+     - 124 to 152
+     - 6.2
+     - 87.4
+   * - sf_hot_high_supply_low_rc
+     - 143
+     - 128 to 158
+     - 6.7
+     - 87.9
+
+8. Not yet run
 ==============
 
 The crossings of section 5 were run on the schematic, before the changes
-of section 6, and have not been run again except for THD with 30
-samples at the fs and sf crossings. Source-strap resistance was counted
-by hand, since extraction is capacitance only.
+of sections 6 and 7. Since then THD with 30 samples at the fs and sf
+crossings, and the loop (with 30 samples), start-up at ±0.3 %, gain,
+stability, bias loops and the swept rejection at all 27 crossings, have
+been run again; noise, power, function and bias start-up at the
+crossings have not. Source-strap resistance was counted by hand, since
+extraction is capacitance only. The balanced rejection's dependence on
+gate parasitics and the MIM arrays' common centroid (section 5) are not
+taken up here.
