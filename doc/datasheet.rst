@@ -12,7 +12,11 @@ rejects the noise on the bridge supply by feedback balancing of the bridge.
 
 A triode pfet_01v8 (MPA, MPB) sits in series with each bridge branch. A
 slow loop senses the preamplifier's differential output and steers the two
-gates until the DC part of that output is zero. A 20.2 pF cap_mim_m3_1 from
+gates until the DC part of that output is zero. The gates' mean is held
+at VG_CM, which a triode replica of the balancing device sets so that its
+Rds is a fixed fraction of a poly resistor. The loop's crossover then
+follows that ratio, the MIMs and loopgm's bias rather than the pair's
+threshold and mobility. A 20.2 pF cap_mim_m3_1 from
 each gate to VBR holds Vgs at the carrier, so ripple on VBR cannot modulate
 Rds, and the balanced bridge passes only the ripple that the channel's own
 offset leaves. The technique follows "Supply-noise rejection of the
@@ -25,7 +29,7 @@ sections 3 and 4.
          |                  |                                |
         CA  MPA        MPB  CB        balpair                bias: cascode mirrors,
          |  |GA          GB|  |                              constant-gm core,
-         +--+              +--+                              VG_CM replica, VCM
+         +--+              +--+                              VG_CM triode replica, VCM
            BRA            BRB                                  |
             R1             R2        gauges (testbench)        | IPRE IGA ILGM IGCM
             +-- INP   INN --+                                  | VG_CM VCM
@@ -102,11 +106,12 @@ with the parameters of each corner's block runs.
 .. include:: characteristics.rst
 
 The figures at the crossings of the supply, temperature, process and
-passive ranges are given in the design review. THD with 30 mismatch
-samples at fs, 85 C, 1.62 V with high RC is a row of its own
-(signoff/huab_crossings.toml). The loop crossover with 30 mismatch samples
-at ff, -20 C, 1.98 V with low RC (153 to 218 Hz, schematic) is not met and
-is listed in signoff/pending.
+passive ranges are given in the design review. Three cases found there
+are rows of their own in signoff/huab_crossings.toml: THD with 30
+mismatch samples at fs, 85 C, 1.62 V with high RC; the loop crossover and
+phase margin with 30 mismatch samples at the cold fs and ff crossings;
+and start-up at ±0.3 % with 10 mismatch samples at sf, 85 C, 1.98 V with
+low RC and at ss, -20 C, 1.62 V with resistors low and capacitors high.
 
 The curves below are from `make plots`, at tt with the core extracted and
 the bridge at +1%.
@@ -153,17 +158,13 @@ residuals.
 
 Without the channel, the same bridge passes -52 dB of its supply at 1%
 imbalance. At 22 kHz, with the balancing and mismatch off, the channel
-reaches -78 to -80 dB. With 30 mismatch samples per corner the worst
+reaches -76 to -80 dB. With 30 mismatch samples per corner the worst
 sample is the figure in section 4.
 
-The rejection holds only near the carrier. From about 70 Hz to 1.1 kHz
-the balanced channel passes more supply ripple than the plain bridge,
-with a peak of -47 dB near 280 Hz at tt, and it is better than -72 dB
-only from about 8 to 800 kHz (supply rejection curve of section 4). In
-that low band VG_CM carries part of the VBR ripple, and gatecm passes it
-to the gates' common mode below a few hundred hertz, where the MIMs do
-not yet hold Vgs. Ripple in that band reaches VOUT at its own
-frequency, far from the carrier.
+Below the carrier the loop holds the bridge balanced against ripple as
+well, and VG_CM follows VBR, so the channel passes less supply ripple than
+the plain bridge at every frequency from 20 Hz to 50 kHz (row
+psr_below_carrier, supply rejection curve of section 4).
 
 The loop must stay a hundred times below the carrier, so it takes about
 5.5 ms to balance the bridge after power-up. An imbalance beyond the

@@ -21,6 +21,7 @@ namespace eval characteristics {
         psr_balanced             "Supply rejection, mismatch off"        "VDD and VBR together, 22 kHz, ±1%"              "≤ -72"     extracted
         psr                      "Supply rejection with mismatch"        "as above, 30 samples per corner"                "≤ -64"     extracted
         psr_unbalanced           "Plain bridge feedthrough"              "no channel, ±1%"                                "none"      bench
+        psr_below_carrier        "Rejection against the plain bridge"    "worst from 20 Hz to 50 kHz, ±1%, mismatch off"  "≤ 0"       extracted
         loop_crossover           "Balance loop crossover"                "±1%"                                            "≤ 200"     extracted
         loop_crossover_fast_cold "Balance loop crossover, ff cold"       "-20 C, 1.62 and 1.98 V, low RC"                 "≤ 200"     extracted
         loop_phase_margin        "Balance loop phase margin"             "±1%"                                            "≥ 60"      extracted
@@ -29,6 +30,10 @@ namespace eval characteristics {
         startup                  "Start-up time"                         "10 us and 1 ms supply ramps, output within 5 mV" "≤ 10"     extracted
         startup_part_imbalance   "Start-up time, part imbalance"         "0, ±0.3%, ±0.5%, both ramps"                    "≤ 10"      extracted
         bias_startup             "Bias settling"                         "within 5% after the supply ramp"                "≤ 1000"    extracted
+        overload_gain            "Gain error after overload"             "10 ms after 5 ms of 20 mV peak, +1%"            "≤ 0.5"     extracted
+        overload_balance         "Balance after overload"                "residual back within 5 mV at VOUT, +1%"         "≤ 10"      extracted
+        vbr_step_settle          "Settling after a VBR step"             "5% of VBR up and down, VOUT within 5 mV, +1%"   "≤ 10"      extracted
+        bias_restart_settle      "Settling after IBIAS returns"          "IBIAS at zero for 5 ms, VOUT within 5 mV, +1%"  "≤ 10"      extracted
         power                    "Power, bridge excluded"                "1.8 V"                                          "≤ 0.5"     extracted
         model_gain               "Model gain error"                      "22 kHz, against the transistors"                "≤ 0.5"     model
         model_crossover          "Model loop crossover"                  "+1%, block runs of the corner"                  "≤ 200"     model
