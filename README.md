@@ -6,9 +6,11 @@ four 1 kohm gauges by 46 dB and rejects the bridge supply's noise by
 feedback balancing of the bridge. A triode pfet_01v8 sits in series with
 each bridge branch, and a slow loop steers their gates until the
 preamplifier's DC output is zero. A 20.2 pF cap_mim_m3_1 (16 units of
-25 x 25 um) from each gate to the bridge supply holds Vgs at the carrier, so supply ripple cannot modulate
-Rds, and the balanced bridge passes only the ripple that the channel's own
-offset leaves. The technique follows "Supply-noise rejection of the
+25 x 25 um) from each gate to the bridge supply holds Vgs at the carrier,
+so supply ripple cannot modulate Rds, and the balanced bridge passes only
+the ripple that the channel's own offset leaves. The gates' mean is held
+at VG_CM, set by a triode replica of the balancing device so that the
+loop's crossover follows resistor and capacitor ratios. The technique follows "Supply-noise rejection of the
 Wheatstone bridge: application to piezoresistive MEMS" (translated title),
 sections 3 and 4.
 
@@ -19,7 +21,7 @@ sections 3 and 4.
         │               │                             │
        CA  MPA      MPB  CB        balpair            bias: cascode mirrors,
         │  │GA        GB│ │                            constant-gm core,
-        └──┤            ├─┘                            VG_CM replica, VCM
+        └──┤            ├─┘                            VG_CM triode replica, VCM
           BRA          BRB                              │
            R1           R2          gauges (bench)      │ IPRE IGA ILGM IGCM
            ├── INP  INN ─┤                              │ VG_CM VCM
@@ -119,9 +121,9 @@ datasheet's table (doc/characteristics.rst) from the values of the last
 `make model-sweeps` the model's sweeps of amplitude and feedthrough, with
 their tables, into doc/. These three are not part of CI.
 `make crossings` runs the benches once at the crossings of the supply,
-temperature, process and passive ranges (sweeps/crossings.toml), and THD
-with 30 mismatch samples at every fs and sf crossing. It is not part of
-CI.
+temperature, process and passive ranges (sweeps/crossings.toml), THD
+with 30 mismatch samples at every fs and sf crossing, and the balance
+loop with 30 mismatch samples at every crossing. It is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on the
 machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
@@ -135,7 +137,7 @@ gnuplot, netgen, KLayout and Icarus Verilog. .ci/run runs `make test` and prints
 
 | Path | Contents |
 |------|----------|
-| xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainreplica, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen) |
+| xschem/ | Leaf cells: balpair and preamp (written by hand), gainamp, gainreplica, gainfb, loopgm, gatecm, bias (typed out by the scripts in xschem/gen), and bias_loops, the bias cell with its loops cut for the stability probes |
 | spice/ | Hand-written levels: huab_core, gainstage, huab, and the estimated wire loads (those of the core are used only with its schematic) |
 | layout/ | Magic script of the core layout and the script of its picture |
 | benches/ | ngspice testbenches and the shared bridge model; benches/model holds the model bench's block decks, benches/plots the decks of the datasheet curves |
