@@ -11,42 +11,42 @@ module huab #(
     // ------------------------------------------------------------------------
     // Preamp and gain stage
     // ------------------------------------------------------------------------
-    parameter real PREAMP_GAIN        = 7.762,       // (OUTP - OUTN) / (INP - INN), into the gain stage
+    parameter real PREAMP_GAIN        = 7.762,         // (OUTP - OUTN) / (INP - INN), into the gain stage
     parameter real PREAMP_POLE_HZ     = 3.784e+06,
-    parameter real PREAMP_CM_GAIN     = 1.169e-06,   // (OUTP - OUTN) per volt of input common mode
-    parameter real PREAMP_SUPPLY_GAIN = -1.046e-07,  // (OUTP - OUTN) per volt of VDD
-    parameter real INPUT_CM_V         = 0.8927,      // input common mode at balance
-    parameter real SUPPLY_V           = 1.8,         // VDD at which the two terms above are taken
-    parameter real INPUT_OFFSET_V     = 0.0,         // added to INP - INN
-    parameter real GAIN_STAGE_GAIN    = 26.4,        // (VOUT - VCM) / (OUTP - OUTN)
+    parameter real PREAMP_CM_GAIN     = 1.128e-06,     // (OUTP - OUTN) per volt of input common mode
+    parameter real PREAMP_SUPPLY_GAIN = -4.632e-08,    // (OUTP - OUTN) per volt of VDD
+    parameter real INPUT_CM_V         = 0.8925,        // input common mode at balance
+    parameter real SUPPLY_V           = 1.8,           // VDD at which the two terms above are taken
+    parameter real INPUT_OFFSET_V     = 0.0,           // added to INP - INN
+    parameter real GAIN_STAGE_GAIN    = 26.4,          // (VOUT - VCM) / (OUTP - OUTN)
     parameter real GAIN_STAGE_POLE_HZ = 8.182e+05,
     parameter real VCM_V              = 0.8095,
     parameter real VOUT_LOW_V         = 0.03937,
-    parameter real VOUT_HEADROOM_V    = 0.00102,     // VDD less the highest VOUT
+    parameter real VOUT_HEADROOM_V    = 0.00102,       // VDD less the highest VOUT
 
     // ------------------------------------------------------------------------
     // Balance loop and gate nodes
     // ------------------------------------------------------------------------
-    parameter real LOOP_GM_S          = 2.844e-08,   // gate A current per (OUTP - OUTN)
-    parameter real LOOP_CURRENT_A     = 2.525e-09,   // largest gate current
-    parameter real GATE_LEAK_S        = 8.155e-11,   // loopgm output conductance
-    parameter real GATE_CAP_F         = 2.332e-11,   // each gate, MIM and parasitics
-    parameter real GATE_SUPPLY_SHARE  = 6.484e-04,   // share of the gate capacitance not to VBR
-    parameter real GATE_SHARE_SLOPE_V = -0.001152,   // change of that share per volt of Vsg
-    parameter real GATE_CM_GM_S       = 7.601e-08,   // gatecm's pull on the gates' mean
-    parameter real GATE_CM_VSG_V      = 1.005,       // VBR less the gates' mean at balance
-    parameter real GATE_LOW_V         = 0.04325,
-    parameter real GATE_HEADROOM_V    = 0.09314,     // VDD less the highest gate
+    parameter real LOOP_GM_S          = 3.362e-08,     // gate A current per (OUTP - OUTN)
+    parameter real LOOP_CURRENT_A     = 2.985e-09,     // largest gate current
+    parameter real GATE_LEAK_S        = 9.501e-11,     // loopgm output conductance
+    parameter real GATE_CAP_F         = 2.336e-11,     // each gate, MIM and parasitics
+    parameter real GATE_SUPPLY_SHARE  = 0.0005476,     // share of the gate capacitance not to VBR
+    parameter real GATE_SHARE_SLOPE_V = -0.001193,     // change of that share per volt of Vsg
+    parameter real GATE_CM_GM_S       = 7.807e-08,     // gatecm's pull on the gates' mean
+    parameter real GATE_CM_VSG_V      = 0.9992,        // VBR less the gates' mean at balance
+    parameter real GATE_LOW_V         = 0.04386,
+    parameter real GATE_HEADROOM_V    = 0.1157,        // VDD less the highest gate
 
     // ------------------------------------------------------------------------
     // Balancing pair and the bridge branch it feeds
     // ------------------------------------------------------------------------
-    parameter real PAIR_BETA_A_V2     = 0.545,
-    parameter real PAIR_VTH_V         = 0.8138,
-    parameter real PAIR_SMOOTHING_V   = 0.06792,     // s of the smoothed overdrive
-    parameter real PAIR_VSD_FACTOR    = 0.6759,      // k, 1 for the square law
+    parameter real PAIR_BETA_A_V2     = 0.5709,
+    parameter real PAIR_VTH_V         = 0.8233,
+    parameter real PAIR_SMOOTHING_V   = 0.07304,       // s of the smoothed overdrive
+    parameter real PAIR_VSD_FACTOR    = 0.6565,        // k, 1 for the square law
     parameter real BRANCH_OHM         = 2000.0,
-    parameter real BIAS_MIN_A         = 5e-6,        // IBIAS below this turns the channel off
+    parameter real BIAS_MIN_A         = 5e-6,          // IBIAS below this turns the channel off
 
     parameter real TIME_STEP_S        = 0.25e-6
 ) (
