@@ -34,18 +34,23 @@ proc final_value {times values span} {
     return [expr {$sum / $count}]
 }
 
+# VOUT is judged against VCM, every other name as it was saved.
+proc window_values {data name} {
+    if {$name ne "vout_vcm"} {
+        return [dict get $data $name]
+    }
+    set values {}
+    foreach out [dict get $data vout] reference [dict get $data vcm] {
+        lappend values [expr {$out - $reference}]
+    }
+    return $values
+}
+
 proc check_windows {data names} {
     set times [dict get $data scale]
     set failed {}
     foreach name $names {
-        if {$name eq "vout_vcm"} {
-            set values {}
-            foreach out [dict get $data vout] reference [dict get $data vcm] {
-                lappend values [expr {$out - $reference}]
-            }
-        } else {
-            set values [dict get $data $name]
-        }
+        set values [window_values $data $name]
         set final [final_value $times $values 1e-3]
         lassign [dict get $::windows $name] low high
         puts [format "final_%s = %.6g" $name $final]
@@ -283,14 +288,7 @@ proc stuck_names {data to} {
     set times [dict get $data scale]
     set stuck {}
     foreach name {vout_vcm vin preamp_cm} {
-        if {$name eq "vout_vcm"} {
-            set values {}
-            foreach out [dict get $data vout] reference [dict get $data vcm] {
-                lappend values [expr {$out - $reference}]
-            }
-        } else {
-            set values [dict get $data $name]
-        }
+        set values [window_values $data $name]
         lassign [measure::slice $times $values [expr {$to - 1e-3}] $to] part_times part_values
         set final [measure::mean $part_times $part_values [lindex $part_times 0] [lindex $part_times end]]
         lassign [dict get $::windows $name] low high

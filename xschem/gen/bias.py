@@ -110,19 +110,17 @@ mos(PL, "MP9", "small_gate", "p_cascode", "small_pmid", "VDD", "1", "0.5", "1", 
 for index in range(int(p("nsd", "31"))):
     mos(N, "MN18_%d" % (index + 1), "small_gate", "small_gate", "VSS", "VSS", p("wsu", "1"), p("lsu", "16"), "1",
         "31 units against one" if index == 0 else "diode unit")
-for string in range(4):
-    for step in range(4):
-        top = "lgm_mid" if step == 0 else "mn19_stack_%d_%d" % (string + 1, step)
-        bottom = "VSS" if step == 3 else "mn19_stack_%d_%d" % (string + 1, step + 1)
-        mos(N, "MN19_%d" % (4 * string + step + 1), top, "small_gate", bottom, "VSS", p("wsu", "1"), p("lsu", "16"), "1",
-            "four strings of four units, 20 nA" if string + step == 0 else "unit")
+def nanoamp_output(name, drain):
+    for string in range(4):
+        for step in range(4):
+            top = drain if step == 0 else "%s_stack_%d_%d" % (name.lower(), string + 1, step)
+            bottom = "VSS" if step == 3 else "%s_stack_%d_%d" % (name.lower(), string + 1, step + 1)
+            mos(N, "%s_%d" % (name, 4 * string + step + 1), top, "small_gate", bottom, "VSS", p("wsu", "1"), p("lsu", "16"), "1",
+                "four strings of four units, 20 nA" if string + step == 0 else "unit")
+
+nanoamp_output("MN19", "lgm_mid")
 mos(N, "MN20", "ILGM", "IBIAS", "lgm_mid", "VSS", "0.5", "1", "1", "cascode")
-for string in range(4):
-    for step in range(4):
-        top = "gcm_mid" if step == 0 else "mn21_stack_%d_%d" % (string + 1, step)
-        bottom = "VSS" if step == 3 else "mn21_stack_%d_%d" % (string + 1, step + 1)
-        mos(N, "MN21_%d" % (4 * string + step + 1), top, "small_gate", bottom, "VSS", p("wsu", "1"), p("lsu", "16"), "1",
-            "four strings of four units, 20 nA" if string + step == 0 else "unit")
+nanoamp_output("MN21", "gcm_mid")
 mos(N, "MN22", "IGCM", "IBIAS", "gcm_mid", "VSS", "0.5", "1", "1", "cascode")
 
 # ---------------------------------------------------------------- VCM
