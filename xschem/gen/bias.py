@@ -142,17 +142,18 @@ for index in range(8):
         "balancing pair L and model bin, about 10 mV each" if index == 0 else "series unit")
 mos(PL, "MP13", "VG_CM", "replica_cg", "replica_drain", "VBR", p("wcg", "20"), "8", "2", "common gate, two MP14 units")
 mos(PL, "MP15", "VG_CM", "replica_cg", "replica_drain", "VBR", p("wcg", "20"), "8", "2", "unit")
-for string in range(4):
-    mos(N, "MN24_%d" % (2 * string + 1), "replica_sink_%d" % (string + 1), "bench_gate", "VSS", "VSS", "2", "2", "1",
-        "four strings of two, 5 uA replica sink" if string == 0 else "unit")
-    mos(N, "MN24_%d" % (2 * string + 2), "replica_sink", "bench_gate", "replica_sink_%d" % (string + 1), "VSS", "2", "2", "1", "unit")
+def sink_strings(name, drain, strings, note):
+    for string in range(strings):
+        middle = "%s_%d" % (drain, string + 1)
+        mos(N, "%s_%d" % (name, 2 * string + 1), middle, "bench_gate", "VSS", "VSS", "2", "2", "1",
+            note if string == 0 else "unit")
+        mos(N, "%s_%d" % (name, 2 * string + 2), drain, "bench_gate", middle, "VSS", "2", "2", "1", "unit")
+
+sink_strings("MN24", "replica_sink", 4, "four strings of two, 5 uA replica sink")
 mos(N, "MN26", "VG_CM", "IBIAS", "replica_sink", "VSS", "8", "0.5", "2", "cascode, as MN2")
 res("R5", "VBR", "replica_reference", "1.41", p("lref", "195"), "two replica stacks at half the current")
 mos(PL, "MP14", "replica_cg", "replica_cg", "replica_reference", "VBR", p("wcg", "20"), "8", "2", "diode, sets the common gate")
-for string in range(2):
-    mos(N, "MN25_%d" % (2 * string + 1), "reference_sink_%d" % (string + 1), "bench_gate", "VSS", "VSS", "2", "2", "1",
-        "two strings of two, 2.5 uA reference sink" if string == 0 else "unit")
-    mos(N, "MN25_%d" % (2 * string + 2), "reference_sink", "bench_gate", "reference_sink_%d" % (string + 1), "VSS", "2", "2", "1", "unit")
+sink_strings("MN25", "reference_sink", 2, "two strings of two, 2.5 uA reference sink")
 mos(N, "MN27", "replica_cg", "IBIAS", "reference_sink", "VSS", "4", "0.5", "1", "cascode, as MN2")
 explain("MP12_1 to MP12_8 are the balancing device in triode at about 80 mV, scaled down in width.")
 explain("MP13 and MP15 carry twice the current of MP14 at the same Vsg, so VG_CM settles where")
