@@ -30,10 +30,10 @@ namespace eval characteristics {
         startup                  "Start-up time"                         "10 us and 1 ms supply ramps, output within 5 mV" "≤ 10"     extracted
         startup_part_imbalance   "Start-up time, part imbalance"         "0, ±0.3%, ±0.5%, both ramps"                    "≤ 10"      extracted
         bias_startup             "Bias settling"                         "within 5% after the supply ramp"                "≤ 1000"    extracted
-        overload_gain            "Gain error after overload"             "10 ms after 5 ms of 20 mV peak, +1%"            "≤ 0.5"     extracted
-        overload_balance         "Balance after overload"                "residual back within 5 mV at VOUT, +1%"         "≤ 10"      extracted
-        vbr_step_settle          "Settling after a VBR step"             "5% of VBR up and down, VOUT within 5 mV, +1%"   "≤ 10"      extracted
-        bias_restart_settle      "Settling after IBIAS returns"          "IBIAS at zero for 5 ms, VOUT within 5 mV, +1%"  "≤ 10"      extracted
+        overload_gain            "Gain error after overload"             "10 ms after 5 ms of 20 mV peak, -1%"            "≤ 0.5"     extracted
+        overload_balance         "Balance after overload"                "residual back within 5 mV at VOUT, -1%"         "≤ 10"      extracted
+        vbr_step_settle          "Settling after a VBR step"             "5% of VBR up and down, VOUT within 5 mV, -1%"   "≤ 10"      extracted
+        bias_restart_settle      "Settling after IBIAS returns"          "IBIAS at zero for 5 ms, VOUT within 5 mV, -1%"  "≤ 10"      extracted
         power                    "Power, bridge excluded"                "1.8 V"                                          "≤ 0.5"     extracted
         model_gain               "Model gain error"                      "22 kHz, against the transistors"                "≤ 0.5"     model
         model_crossover          "Model loop crossover"                  "+1%, block runs of the corner"                  "≤ 200"     model
