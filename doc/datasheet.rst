@@ -151,7 +151,7 @@ residuals.
    and this term is the largest without mismatch (1.75e-4 of the ripple
    at the input at tt, from the model's core run).
 3. Finite loop gain. The gate leakage of loopgm leaves a DC loop gain of
-   about 46 dB, so 0.5% of the imbalance stays on the bridge.
+   42 to 46 dB, so 0.5 to 0.8% of the imbalance stays on the bridge.
 4. Paths around the bridge. The gate ripple that the MIMs do not hold, the
    preamplifier's common-mode rejection of the half ripple on INP and INN,
    and the gain stage and references on VDD.
@@ -166,8 +166,8 @@ well, and VG_CM follows VBR, so the channel passes less supply ripple than
 the plain bridge at every frequency from 20 Hz to 50 kHz (row
 psr_below_carrier, supply rejection curve of section 4).
 
-The loop must stay a hundred times below the carrier, so it takes about
-5.5 ms to balance the bridge after power-up. An imbalance beyond the
+The loop must stay a hundred times below the carrier, so it takes up to
+7 ms to balance the bridge after power-up. An imbalance beyond the
 gates' range (the gates work from about 0.04 V to VDD - 0.1 V) cannot be
 balanced, and the feedthrough then rises towards that of the plain
 bridge.
@@ -202,9 +202,9 @@ ideal servo, the gain stage alone at the core's output common mode into
 2 pF, loopgm and gatecm on the core's gates, and loopgm alone. It then
 runs the channel's gain, its psr at plus and minus 1% and the loop
 bench's injection on transistors, and compares the model with them. In
-the run of the three corners before release (`signoff sim
-signoff/huab.toml model`, core extracted) the model's gain agreed within
-0.001 dB, its crossover within 2.3% and its feedthrough within 0.6 dB.
+the clean-clone `make test` run of the three corners (core extracted) the
+model's gain agreed within 0.001 dB, its crossover within 3.5% and its
+feedthrough within 0.4 dB.
 A slip at the channel's top level that moves the gain but no block run
 (tests/faults/gain_stage_bias_on_preamp.patch) fails the gain row.
 

@@ -70,27 +70,35 @@ its layout and the other blocks from their schematics.
 | Figure | Limit | Worst |
 |--------|-------|-------|
 | Gain at 22 kHz | 44 to 48 dB | 45.32 to 46.95 dB |
-| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -68.4 dBc |
-| THD into the sampled 2 pF load | at most -60 dBc | -72.8 dBc |
+| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -72.0 dBc |
+| THD into the sampled 2 pF load | at most -60 dBc | -72.5 dBc |
 | Input-referred noise at 22 kHz | at most 20 nV/rtHz | 12.2 nV/rtHz |
-| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -66.6 dB |
-| Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 128 Hz, 88.1 deg |
-| Start-up | at most 10 ms | 5.40 ms |
-| Power without the bridge, 1.8 V | at most 0.5 mW | 0.352 mW |
-| Model gain against the transistors | at most 0.5 dB | 0.0005 dB |
+| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -67.7 dB |
+| Supply rejection from 20 Hz to 50 kHz, against the plain bridge | at most 0 dB | -12.7 dB |
+| Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 151 Hz, 88.1 deg |
+| Start-up | at most 10 ms | 6.94 ms |
+| Recovery after overload, VBR step and bias loss | at most 10 ms | 6.91 ms |
+| Power without the bridge, 1.8 V | at most 0.5 mW | 0.274 mW |
+| Model gain against the transistors | at most 0.5 dB | 0.0006 dB |
 
 Every row of the specification is met at the three corners, with the
 core extracted, and the three configurations end in SIGNOFF PASS. The
 core's own configuration (signoff/huab_core.toml) passes DRC, LVS and its
-noise row. signoff/huab_crossings.toml holds THD with 30 mismatch samples
-at fs, 85 C, 1.62 V with high RC, where the worst sample reads -68.3 dBc.
-doc/design_review.rst gives the figures at the crossings of the supply,
-temperature, process and passive ranges. One crossing figure is not met
-and stands in signoff/pending: the loop crossover with 30 mismatch
-samples at ff, -20 C, 1.98 V (up to 218 Hz, schematic).
+noise row. signoff/huab_crossings.toml holds the cases found at crossings
+outside the locked corners, each with mismatch: THD at fs, 85 C, 1.62 V
+with high RC (-69.4 dBc worst of 30); the loop crossover at the four cold
+fs and ff crossings (177 Hz worst of 30, phase margin 87.4 degrees or
+more); and start-up at 0.3 % imbalance at sf, 85 C, 1.98 V with low RC and
+at ss, -20 C, 1.62 V with resistors low and capacitors high (8.28 ms worst
+of 10). doc/design_review.rst gives the figures at the crossings of the
+supply, temperature, process and passive ranges. signoff/pending is empty.
+
+A clean clone's `.ci/run` takes about 40 minutes on 8 cores, over the
+30 minutes aimed at, because every bench runs at each corner with the
+mismatch samples that its rows ask for.
 
 The function bench at tt, as plotted by `make sim`, shows the start-up,
-the boosted loop settling by about 3 ms and the balanced carrier after.
+the boosted loop settling by about 3.5 ms and the balanced carrier after.
 
 ![Function bench at tt](doc/function_tt.png)
 
