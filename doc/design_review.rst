@@ -751,7 +751,7 @@ signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
        against mismatch; R5 sets the centre (design notes, 4.7).
      - Rows loop_crossover_mismatch_cold and
        loop_phase_margin_mismatch_cold (30 samples at the four cold fs
-       and ff crossings, both signs); the crossover with 30 samples at
+       and ff crossings, +1 %); the crossover with 30 samples at
        every crossing (`make crossings`, table below).
      - Met: 97.7 to 177.3 Hz at the four cold crossings, least phase
        margin 87.3 degrees. Over the 27 crossings 78.7 to 177.3 Hz
@@ -765,10 +765,11 @@ signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
      - Major
      - The crossover spread of item 1, and a sevenfold start-up boost
        (design notes, 3.8).
-     - Row startup_mismatch_slow_end (10 samples at both crossings,
-       ±0.3 %, 1 ms ramp).
+     - Rows startup_mismatch_sf_hot and startup_mismatch_ss_cold (10
+       samples, 1 ms ramp, each at the slower sign of a run of both).
      - Met: 2.7 to 6.2 ms at the sf crossing and 2.5 to 8.3 ms at the
-       ss crossing (`signoff sim signoff/huab_crossings.toml startup`).
+       ss crossing over both signs (`signoff sim
+       signoff/huab_crossings.toml startup`).
        Without mismatch over the 27 crossings at ±0.3 % and a 1 ms
        ramp, 2.2 to 6.2 ms.
    * - 3
@@ -810,7 +811,7 @@ signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
      - Recovery bench (benches/recovery.sp): 5 ms of 20 mV peak carrier,
        a 5 % step of VBR up and down, IBIAS at zero for 5 ms.
      - Rows overload_gain, overload_gain_recovery, overload_balance,
-       vbr_step_settle, bias_restart_settle at the three corners.
+       vbr_step_settle, bias_restart_settle at the three corners, -1 %.
      - Met: gain within 0.001 dB after the overload, residual back in
        2.3 ms or less, VOUT never leaves its 5 mV band at the VBR step,
        settled 5.1 to 6.8 ms after IBIAS returns.
