@@ -31,9 +31,9 @@
      - extracted
    * - THD
      - 2 mV peak, harmonics 2 to 5
-     - -83.8
-     - -83.8
-     - -75.9
+     - -83.5
+     - -83.5
+     - -75.6
      - dBc
      - ≤ -60
      - extracted
@@ -41,15 +41,15 @@
      - 2 mV peak, 30 samples per corner
      - -84.7
      - n/a
-     - -68.4
+     - -72.0
      - dBc
      - ≤ -60
      - extracted
    * - THD with mismatch, 1.62 V
      - fast_hot at 1.62 V, 30 samples
-     - -79.5
+     - -80.1
      - n/a
-     - -70.9
+     - -74.4
      - dBc
      - ≤ -60
      - extracted
@@ -63,9 +63,9 @@
      - extracted
    * - THD into the sampling capacitor
      - as above, harmonics 2 and 3
-     - -81.0
-     - -81.0
-     - -72.8
+     - -80.4
+     - -80.4
+     - -72.5
      - dBc
      - ≤ -60
      - extracted
@@ -87,9 +87,9 @@
      - extracted
    * - Supply rejection, mismatch off
      - VDD and VBR together, 22 kHz, ±1%
-     - -80.5
-     - -78.1
-     - -77.6
+     - -79.6
+     - -77.1
+     - -76.1
      - dB
      - ≤ -72
      - extracted
@@ -97,7 +97,7 @@
      - as above, 30 samples per corner
      - -104
      - n/a
-     - -66.6
+     - -67.7
      - dB
      - ≤ -64
      - extracted
@@ -109,19 +109,27 @@
      - dB
      - none
      - bench
+   * - Rejection against the plain bridge
+     - worst from 20 Hz to 50 kHz, ±1%, mismatch off
+     - -15.1
+     - -13.7
+     - -12.7
+     - dB
+     - ≤ 0
+     - extracted
    * - Balance loop crossover
      - ±1%
-     - 70.5
-     - 102
-     - 128
+     - 87.1
+     - 121
+     - 151
      - Hz
      - ≤ 200
      - extracted
    * - Balance loop crossover, ff cold
      - -20 C, 1.62 and 1.98 V, low RC
-     - 152
+     - 120
      - n/a
-     - 161
+     - 160
      - Hz
      - ≤ 200
      - extracted
@@ -135,73 +143,113 @@
      - extracted
    * - Gain stage and gate CM loop margin
      - least of the two loops
-     - 79.6
-     - 79.9
-     - 80.2
+     - 80.1
+     - 80.4
+     - 80.4
+     - deg
+     - ≥ 60
+     - extracted
+   * - Bias core and VG_CM replica margin
+     - least of the two loops
+     - 70.8
+     - 71.4
+     - 73.8
      - deg
      - ≥ 60
      - extracted
    * - Start-up time
      - 10 us and 1 ms supply ramps, output within 5 mV
-     - 4.15
-     - 5.32
-     - 5.40
+     - 5.07
+     - 5.95
+     - 6.94
      - ms
      - ≤ 10
      - extracted
    * - Start-up time, part imbalance
      - 0, ±0.3%, ±0.5%, both ramps
-     - 0.01
-     - 2.51
-     - 7.75
+     - 0.00986
+     - 4.06
+     - 5.71
      - ms
      - ≤ 10
      - extracted
    * - Bias settling
      - within 5% after the supply ramp
-     - 9.94
+     - 9.84
      - 282
-     - 689
+     - 686
      - us
      - ≤ 1000
      - extracted
+   * - Gain error after overload
+     - 10 ms after 5 ms of 20 mV peak, -1%
+     - 0.000121
+     - 0.000186
+     - 0.000967
+     - dB
+     - ≤ 0.5
+     - extracted
+   * - Balance after overload
+     - residual back within 5 mV at VOUT, -1%
+     - 1.64
+     - 2.36
+     - 2.36
+     - ms
+     - ≤ 10
+     - extracted
+   * - Settling after a VBR step
+     - 5% of VBR up and down, VOUT within 5 mV, -1%
+     - 0
+     - 0
+     - 0
+     - ms
+     - ≤ 10
+     - extracted
+   * - Settling after IBIAS returns
+     - IBIAS at zero for 5 ms, VOUT within 5 mV, -1%
+     - 5.11
+     - 5.84
+     - 6.79
+     - ms
+     - ≤ 10
+     - extracted
    * - Power, bridge excluded
      - 1.8 V
-     - 0.352
-     - 0.352
-     - 0.352
+     - 0.274
+     - 0.274
+     - 0.274
      - mW
      - ≤ 0.5
      - extracted
    * - Model gain error
      - 22 kHz, against the transistors
-     - 0.000389
      - 0.00044
-     - 0.000524
+     - 0.000487
+     - 0.00064
      - dB
      - ≤ 0.5
      - model
    * - Model loop crossover
      - +1%, block runs of the corner
-     - 72.0
-     - 102
-     - 125
+     - 90.2
+     - 123
+     - 151
      - Hz
      - ≤ 200
      - model
    * - Model crossover error
      - against the loop bench, +1%
-     - 0.666
-     - 0.666
-     - 2.23
+     - 1.34
+     - 2.15
+     - 3.51
      - %
      - ≤ 10
      - model
    * - Model feedthrough error
      - against psr with mismatch off, ±1%
-     - 0.237
-     - 0.246
-     - 0.592
+     - 0.128
+     - 0.128
+     - 0.388
      - dB
      - ≤ 3
      - model

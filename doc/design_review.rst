@@ -813,8 +813,8 @@ signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
      - Rows overload_gain, overload_gain_recovery, overload_balance,
        vbr_step_settle, bias_restart_settle at the three corners, -1 %.
      - Met: gain within 0.001 dB after the overload, residual back in
-       2.3 ms or less, VOUT never leaves its 5 mV band at the VBR step,
-       settled 5.1 to 6.8 ms after IBIAS returns.
+       2.4 ms or less, VOUT never leaves its 5 mV band at the VBR step,
+       settled 6.8 ms or less after IBIAS returns (`make test`).
    * - 7
      - With IBIAS at zero the saturated replica's loop lost its bias and
        the channel drew 195 to 477 uA from VBR (found by the recovery

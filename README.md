@@ -77,7 +77,7 @@ its layout and the other blocks from their schematics.
 | Supply rejection from 20 Hz to 50 kHz, against the plain bridge | at most 0 dB | -12.7 dB |
 | Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 151 Hz, 88.1 deg |
 | Start-up | at most 10 ms | 6.94 ms |
-| Recovery after overload, VBR step and bias loss | at most 10 ms | 6.91 ms |
+| Recovery after overload, VBR step and bias loss | at most 10 ms | 6.79 ms |
 | Power without the bridge, 1.8 V | at most 0.5 mW | 0.274 mW |
 | Model gain against the transistors | at most 0.5 dB | 0.0006 dB |
 
@@ -93,9 +93,10 @@ at ss, -20 C, 1.62 V with resistors low and capacitors high (8.28 ms worst
 of 10). doc/design_review.rst gives the figures at the crossings of the
 supply, temperature, process and passive ranges. signoff/pending is empty.
 
-A clean clone's `.ci/run` takes about 40 minutes on 8 cores, over the
-30 minutes aimed at, because every bench runs at each corner with the
-mismatch samples that its rows ask for.
+A clean clone's `.ci/run` takes 34 minutes on 8 cores (2058 s, empty
+HOME), which is over the 30 minutes aimed at. Most of it is the mismatch
+samples of the THD and supply rejection rows (about 300 runs at the three
+corners) and the crossing rows with mismatch (about 200 runs).
 
 The function bench at tt, as plotted by `make sim`, shows the start-up,
 the boosted loop settling by about 3.5 ms and the balanced carrier after.
