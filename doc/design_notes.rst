@@ -385,11 +385,13 @@ With mismatch the crossover at ff, -20 C, 1.98 V, low RC still spread with
 a sigma of 9 %. A run printing the factors per sample showed the slope
 carrying it (correlation 0.99 with the pair's mean Rds), and the mean Rds
 following the gate common mode's offset from VG_CM (correlation 0.85,
-6.5 mV sigma). gatecm's gate-side mirrors (M8 to M10, M29) are now two
-strings of two 2/10 units each, the replica's sinks are strings of the
-same 2/2 unit, and loopgm's tail is two strings of two units. The sigma
-of the crossover fell to 5.5 %, and over 30 samples at the four cold fs
-and ff crossings it reads 98 to 177 Hz.
+6.5 mV sigma). Four times the area in the nanoamp outputs (MN19, MN21,
+MP8 as strings of their units) and in loopgm's tail had come first and
+did not lower the sigma (9.3 % over 30 samples). They stay, and R5 was
+set with them in place. gatecm's gate-side mirrors (M8 to M10, M29) are
+now two strings of two 2/10 units each, and the replica's sinks are
+strings of 2/2 units. The sigma of the crossover fell to 5.5 %, and over
+30 samples at the four cold fs and ff crossings it reads 98 to 177 Hz.
 
 5. Testbenches and measurements
 ===============================
