@@ -51,11 +51,19 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l7 lab=VBR}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l8 lab=VBR}
 T {matched to MPA, units interdigitated A B A B in layout} 240 240 0 0 0.2 0.2 {}
 T {gate holding capacitors} 560 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA[15:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA[9:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=GA}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=VBR}
-T {16 units of 25 x 25 um, 20.2 pF: holds Vgs at the carrier and sets the loop crossover; units stay under the generator's 30 um clamp} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB[15:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {16 units of 25 x 25 um per gate, 20.2 pF in all, hold the gate at the carrier and set the loop crossover; units stay under the generator's 30 um clamp} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CAD[5:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 lab=GA}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l14 lab=BRA}
+T {6 of the 16 units to the drain: the gate then follows part of the Vsd ripple, which cancels the triode term of Rds (psr -75 to -97 dB at tt, 5 units -84 dB worst crossing, 7 units -88 dB)} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CB[9:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l11 lab=GB}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l12 lab=VBR}
 T {matched to CA} 640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CBD[5:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l15 lab=GB}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l16 lab=BRB}
+T {matched to CAD, all four groups interleaved about one centre} 940 240 0 0 0.2 0.2 {}
