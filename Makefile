@@ -84,8 +84,10 @@ CROSSINGS := ss_cold_high_supply_low_rc ss_cold_high_supply ss_cold_low_rc ss_ho
 SKEWED    := $(filter fs_% sf_%,$(CROSSINGS))
 
 crossings: netlist layout
-	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise loop stability bias_loops startup power function bias_start \
+	$(SIGNOFF) sim sweeps/crossings.toml gain thd noise psr loop stability bias_loops startup power function bias_start \
 	    --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 0 -j 3
+	$(SIGNOFF) sim sweeps/crossings.toml psr --corner $$(echo $(SKEWED) | tr ' ' ,) --samples 30 -j 7 \
+	    --out build/signoff/crossings.psr
 	$(SIGNOFF) sim sweeps/crossings.toml thd --corner $$(echo $(SKEWED) | tr ' ' ,) --samples 30 -j 7 \
 	    --out build/signoff/crossings.thd
 	$(SIGNOFF) sim sweeps/crossings.toml loop --corner $$(echo $(CROSSINGS) | tr ' ' ,) --samples 30 \

@@ -20,7 +20,7 @@ iprobe_k 0             core_sense    dc 0 ac 0
 vprobe_r replica_sense vg_cm         dc 0 ac 0
 iprobe_r 0             replica_sense dc 0 ac 0
 xcwire   VSS VBR INP INN BRA BRB GA GB OUTP OUTN            core_wires
-xwire    VSS VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+xwire    VSS VBR VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm GA GB top_wires
 .ends huab_bias_probed
 
 * supplies and bias

@@ -21,7 +21,7 @@ xloop    vdd 0 outp outn ga gb cmc pdn boost_n ilgm         loopgm
 xcm      vdd 0 ga gb vg_cm cmc pdn boost_n igcm             gatecm
 xbias    vdd vbr 0 ibias ipre iga ilgm igcm ispare vg_cm vcm bias
 xcwire   0 vbr inp inn bra brb ga gb outp outn              core_wires
-xwire    0 vout vcm cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+xwire    0 vbr vout vcm cmc pdn boost_n ipre iga ilgm igcm vg_cm ga gb top_wires
 
 * bridge and ADC load
 xbridge  bra brb inp inn 0  bridge imbalance={imbalance} vac=1

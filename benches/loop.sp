@@ -18,7 +18,7 @@ xloop   VDD VSS loop_p loop_n GA GB cmc pdn boost_n ilgm   loopgm
 xcm     VDD VSS GA GB vg_cm cmc pdn boost_n igcm           gatecm
 xbias   VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias
 xcwire  VSS VBR INP INN BRA BRB GA GB OUTP OUTN            core_wires
-xwire   VSS VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+xwire   VSS VBR VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm GA GB top_wires
 .ends huab_injected
 
 * supplies and bias

@@ -42,11 +42,28 @@ alter @vdd[acmag] = 0
 alter @vbr[acmag] = 1
 ac lin 1 22k 22k
 let psr_vbr_db = vdb(vout) - ac1.gain_db
+
+* 50 fF more from GA to VSS, then from both gates, both supplies rippled
+alter @vdd[acmag] = 1
+let cga = @c.xdut.xwire.c_ga_vss[capacitance]
+alter @c.xdut.xwire.c_ga_vss[capacitance] = cga + 50f
+ac lin 1 22k 22k
+let psr_gate_a_db = vdb(vout) - ac1.gain_db
+let cgb = @c.xdut.xwire.c_gb_vss[capacitance]
+alter @c.xdut.xwire.c_gb_vss[capacitance] = cgb + 50f
+ac lin 1 22k 22k
+let psr_gates_db = vdb(vout) - ac1.gain_db
+let gate_loads_ff = 1e15 * (@c.xdut.xwire.c_ga_vss[capacitance] + @c.xdut.xwire.c_gb_vss[capacitance])
+
 setplot ac2
 print psr_db
 setplot ac3
 print psr_vdd_db
 setplot ac4
 print psr_vbr_db
+setplot ac5
+print psr_gate_a_db
+setplot ac6
+print psr_gates_db gate_loads_ff
 .endc
 .end

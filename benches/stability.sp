@@ -24,7 +24,7 @@ vprobe_c cmc cmc_drive dc 0 ac 0
 iprobe_c 0 cmc dc 0 ac 0
 xbias    VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias
 xcwire   VSS VBR INP INN BRA BRB GA GB OUTP OUTN            core_wires
-xwire    VSS VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+xwire    VSS VBR VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm GA GB top_wires
 .ends huab_probed
 
 * supplies and bias

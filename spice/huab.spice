@@ -11,5 +11,5 @@ xloop  VDD VSS OUTP OUTN GA GB cmc pdn boost_n ilgm       loopgm
 xcm    VDD VSS GA GB vg_cm cmc pdn boost_n igcm           gatecm
 xbias  VDD VBR VSS IBIAS ipre iga ilgm igcm ispare vg_cm VCM bias
 xcwire VSS VBR INP INN BRA BRB GA GB OUTP OUTN            core_wires
-xwire  VSS VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm top_wires
+xwire  VSS VBR VOUT VCM cmc pdn boost_n ipre iga ilgm igcm vg_cm GA GB top_wires
 .ends huab
