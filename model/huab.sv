@@ -20,6 +20,8 @@ module huab #(
     parameter real INPUT_OFFSET_V     = 0.0,           // added to INP - INN
     parameter real GAIN_STAGE_GAIN    = 26.4,          // (VOUT - VCM) / (OUTP - OUTN)
     parameter real GAIN_STAGE_POLE_HZ = 8.182e+05,
+    parameter real STAGE_SUPPLY_GAIN  = 0.0,           // gain stage VOUT per volt of VDD, in phase at the carrier
+    parameter real STAGE_SUPPLY_S     = 0.0,           // and per volt/s of VDD, its quadrature part
     parameter real VCM_V              = 0.8095,
     parameter real VOUT_LOW_V         = 0.03937,
     parameter real VOUT_HEADROOM_V    = 0.00102,       // VDD less the highest VOUT
@@ -33,6 +35,7 @@ module huab #(
     parameter real GATE_CAP_F         = 2.336e-11,     // each gate, MIM and parasitics
     parameter real GATE_SUPPLY_SHARE  = 0.0005476,     // share of the gate capacitance not to VBR
     parameter real GATE_SHARE_SLOPE_V = -0.001193,     // change of that share per volt of Vsg
+    parameter real GATE_SUPPLY_S      = 0.0,           // current into each gate per volt of VDD
     parameter real GATE_CM_GM_S       = 7.807e-08,     // gatecm's pull on the gates' mean
     parameter real GATE_CM_VSG_V      = 0.9992,        // VBR less the gates' mean at balance
     parameter real GATE_LOW_V         = 0.04386,
@@ -73,6 +76,8 @@ module huab #(
     real gate_mean = 0.0;          // (GA + GB) / 2
     real gate_difference = 0.0;    // GA - GB
     real vbr_previous = 0.0;
+    real vdd_previous = 0.0;
+    real supply_out;               // gain stage's own response to VDD
     real vsg_a = GATE_CM_VSG_V;
     real vsg_b = GATE_CM_VSG_V;
     real preamp_target, gate_current, share_a, share_b, gate_a, gate_b, vsd_a, vsd_b;
@@ -120,6 +125,7 @@ module huab #(
         if (!started) begin
             gate_mean = VBR - GATE_CM_VSG_V;
             vbr_previous = VBR;
+            vdd_previous = VDD;
             started = 1;
         end
 
@@ -146,7 +152,8 @@ module huab #(
             share_a = GATE_SUPPLY_SHARE + GATE_SHARE_SLOPE_V * (vsg_a - GATE_CM_VSG_V);
             share_b = GATE_SUPPLY_SHARE + GATE_SHARE_SLOPE_V * (vsg_b - GATE_CM_VSG_V);
             gate_mean += (1.0 - (share_a + share_b) / 2.0) * (VBR - vbr_previous)
-                + TIME_STEP_S / GATE_CAP_F * GATE_CM_GM_S * (vbr_previous - GATE_CM_VSG_V - gate_mean);
+                + TIME_STEP_S / GATE_CAP_F * GATE_CM_GM_S * (vbr_previous - GATE_CM_VSG_V - gate_mean)
+                + TIME_STEP_S / GATE_CAP_F * GATE_SUPPLY_S * (VDD - VSS - SUPPLY_V);
             gate_current = LOOP_CURRENT_A * $tanh(LOOP_GM_S * preamp_out / LOOP_CURRENT_A);
             gate_difference += TIME_STEP_S / GATE_CAP_F
                 * (2.0 * gate_current - GATE_LEAK_S * gate_difference)
@@ -166,9 +173,12 @@ module huab #(
         vsd_b = drain_drop(VBR - VSS, vsg_b);
         BRA = VBR - vsd_a;
         BRB = VBR - vsd_b;
+        supply_out = STAGE_SUPPLY_GAIN * (VDD - VSS - SUPPLY_V)
+            + STAGE_SUPPLY_S * (VDD - vdd_previous) / TIME_STEP_S;
+        vdd_previous = VDD;
         VCM = powered ? VSS + VCM_V : VSS;
         VOUT = powered
-            ? clip(VCM + gain_stage_out, VSS + VOUT_LOW_V, VDD - VOUT_HEADROOM_V)
+            ? clip(VCM + gain_stage_out + supply_out, VSS + VOUT_LOW_V, VDD - VOUT_HEADROOM_V)
             : VSS;
     end
 

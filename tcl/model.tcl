@@ -533,7 +533,8 @@ proc model::bench {} {
     }
 
     # loopgm into the gates, balanced by a servo in place of the preamp
-    set gates [block [file join $decks gates.sp] [dict create imbalance $imbalance out_cm $out_cm]]
+    set gates [block [file join $decks gates.sp] [dict create imbalance $imbalance out_cm $out_cm \
+        cm_ripple_mag [value $core out_cm_ripple_mag] cm_ripple_deg [value $core out_cm_ripple_deg]]]
     set gate_cap [value $gates gate_cap]
     if {$gate_cap <= 0} {
         error "the gate capacitance reads $gate_cap F, not a capacitance"
@@ -545,6 +546,11 @@ proc model::bench {} {
         error "the gates bench's gates sit within 1 mV of each other, so the share has no slope"
     }
     set share_slope [expr {([value $gates gate_share_a] - [value $gates gate_share_b]) / $gate_spread}]
+
+    # The quadrature part of the gates' ripple is a current from the VDD
+    # side of loopgm and gatecm into the gate capacitance.
+    set quadrature [expr {([value $gates gate_quadrature_a] + [value $gates gate_quadrature_b]) / 2.0}]
+    set gate_supply [expr {2.0 * $pi * $carrier * $gate_cap * $quadrature}]
 
     # loopgm's large-signal range at the same operating point
     set values [dict create \
@@ -577,6 +583,8 @@ proc model::bench {} {
         SUPPLY_V           $vdd \
         GAIN_STAGE_GAIN    $stage_gain \
         GAIN_STAGE_POLE_HZ $stage_pole \
+        STAGE_SUPPLY_GAIN  [value $stage supply_re] \
+        STAGE_SUPPLY_S     [expr {[value $stage supply_im] / (2.0 * $pi * $carrier)}] \
         VCM_V              [value $stage vcm_v] \
         VOUT_LOW_V         $vout_low \
         VOUT_HEADROOM_V    [expr {$vdd - $vout_high}] \
@@ -586,6 +594,7 @@ proc model::bench {} {
         GATE_CAP_F         $gate_cap \
         GATE_SUPPLY_SHARE  $gate_share \
         GATE_SHARE_SLOPE_V $share_slope \
+        GATE_SUPPLY_S      $gate_supply \
         GATE_CM_GM_S       [value $gates gate_cm_gm] \
         GATE_CM_VSG_V      [expr {$vdd - $gate_mean}] \
         GATE_LOW_V         $gate_low \

@@ -106,5 +106,16 @@ alter @vlow[acmag] = 1
 ac lin 1 22k 22k
 let preamp_cm = real((v(outp) - v(outn) - ac5.carrier_gain * (v(inp) - v(inn))) / ((v(inp) + v(inn)) / 2))
 print preamp_cm
+
+* Output common mode with VDD and VBR rippled together, which loopgm's
+* inputs carry in the channel
+alter @vlow[acmag] = 0
+alter @vdd[acmag] = 1
+alter @vbr[acmag] = 1
+ac lin 1 22k 22k
+let out_cm_ripple = (v(outp) + v(outn)) / 2
+let out_cm_ripple_mag = mag(out_cm_ripple)
+let out_cm_ripple_deg = 180 / pi * ph(out_cm_ripple)
+print out_cm_ripple_mag out_cm_ripple_deg
 .endc
 .end

@@ -44,5 +44,14 @@ let gain_stage = (v(vout) - v(vcm)) / (v(outp) - v(outn))
 let gain_stage_re = real(gain_stage)
 let gain_stage_im = imag(gain_stage)
 wrdata gain_stage.out gain_stage_re gain_stage_im
+
+* VDD and VBR rippled together with the inputs held, as VOUT sees them
+alter @vdiff[acmag] = 0
+alter @vdd[acmag] = 1
+alter @vbr[acmag] = 1
+ac lin 1 22k 22k
+let supply_re = real(v(vout))
+let supply_im = imag(v(vout))
+print supply_re supply_im
 .endc
 .end

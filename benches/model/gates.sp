@@ -1,7 +1,9 @@
 * gates.sp: loop transconductor into the gate capacitors of the core
 .include ../bench_models.spice
 
-.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01 out_cm=0.56
+.param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01 out_cm=0.56 cm_ripple_mag=0 cm_ripple_deg=0
+.csparam cm_ripple_mag = {cm_ripple_mag}
+.csparam cm_ripple_deg = {cm_ripple_deg}
 
 * supplies and bias
 vdd      vdd    0      dc {vdd}
@@ -65,16 +67,22 @@ print gate_gm gate_cap
 alter @vinj_p[acmag] = 0
 alter @vinj_n[acmag] = 0
 
-* VDD and VBR rippled together: the in-phase share of the ripple that
-* reaches each Vsg
+* VDD and VBR rippled together, loopgm's inputs with the preamp's output
+* common mode from the core bench: the share of the ripple that reaches
+* each Vsg, in phase and in quadrature
 alter @vdd[acmag] = 1
 alter @vbr[acmag] = 1
+alter @vcm_in[acmag] = cm_ripple_mag
+alter @vcm_in[acphase] = cm_ripple_deg
 ac lin 1 22k 22k
 let gate_share_a = real(v(vbr) - v(ga))
 let gate_share_b = real(v(vbr) - v(gb))
-print gate_share_a gate_share_b
+let gate_quadrature_a = imag(v(vbr) - v(ga))
+let gate_quadrature_b = imag(v(vbr) - v(gb))
+print gate_share_a gate_share_b gate_quadrature_a gate_quadrature_b
 alter @vdd[acmag] = 0
 alter @vbr[acmag] = 0
+alter @vcm_in[acmag] = 0
 
 * Equal currents into both gates at 10 Hz: gatecm's conductance on the
 * gates' common mode
