@@ -8,8 +8,8 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 
-.PHONY: all setup netlist schematics layout sim crossings model-sweeps noise-table noise-check characteristics plots \
-        test test-measure signoff clean
+.PHONY: all setup netlist schematics layout straps sim crossings model-sweeps noise-table noise-check characteristics \
+        plots test test-measure signoff clean
 
 all: netlist
 
@@ -60,6 +60,23 @@ $(CORE_GDS): layout/huab_core.tcl
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log
 	@test -s $@ || { echo "magic wrote no layout for huab_core"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Strap resistance of the balancing pair, run outside CI
+# ----------------------------------------------------------------------------
+# A flat copy of the core is extracted with resistance in its own folder,
+# so that the views in build/layout stay as sign-off reads them.
+
+STRAPS     := build/straps
+
+straps: $(CORE_GDS)
+	@test -r $(MAGICRC) || { echo "no $(MAGICRC)"; exit 1; }
+	rm -rf $(STRAPS)
+	mkdir -p $(STRAPS)
+	cp build/layout/*.mag $(STRAPS)/
+	cd $(STRAPS) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/straps.tcl) </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	tclsh layout/strap_resistance.tcl $(STRAPS)
 
 # ----------------------------------------------------------------------------
 # Main simulation: whole channel at the typical corner
