@@ -589,6 +589,50 @@ ring columns reach by metal1 stubs, and a metal4 riser at the left edge
 carries it down to the tail's VDD bar. The row ends' dummy fingers moved
 to the well bar too, so they are shorted devices on VDD.
 
+6.13 Source-strap resistance above its hand count
+-------------------------------------------------
+
+The first resistance extraction of the core (`make straps`, extracted
+layout with resistance, 0.9 mA per branch) gave R_s of 0.483 ohm for MPA
+and 0.482 ohm for MPB, against 0.13 ohm by hand count and a budget of
+0.25 ohm. The table splits the MPA figure along the extracted network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - R_s (ohm)
+   * - Diffusion from channel edge to contacts
+     - 0.022
+   * - Diffusion contacts, metal1 stripes and via1
+     - 0.433
+   * - Source collector to the Kelvin strap
+     - 0.027
+
+The hand count held no diffusion contact resistance. The kit's extraction
+rules give 585 ohm per p+ diffusion contact, so the 146 contacts of each of
+the 15 source stripes add about 0.27 ohm per device. Magic's extresist
+also places each finger's source terminal at the finger's centre, which
+reads the metal1 stripes about 0.05 ohm higher than the distributed
+current of the hand count. The device model may already hold part of the
+contact resistance in its fitted source resistance, so the share of R_s
+that the model lacks lies between the metal part (about 0.19 ohm) and the
+extracted 0.48 ohm. The budget is not met as drawn and the item stays
+open.
+
+6.14 Resistance extraction setup
+--------------------------------
+
+Magic ran the extraction even when its rc file was missing, taking the
+technology from the .mag header, so `make straps` checks the rc file
+first. extresist reads the .ext file of the window's cell, so the flat
+copy is selected as the top cell before extraction. It also crashed on a
+cell whose nets held no device terminal, so a wire is checked against its
+sheet resistance only with a transistor on it. ngspice prints a
+vector through echo with six digits, which is too coarse for microvolt
+drops on a few millivolts, so the voltages are read with print and
+numdgt set to 12.
+
 7. Crossings
 ============
 
