@@ -617,8 +617,15 @@ reads the metal1 stripes about 0.05 ohm higher than the distributed
 current of the hand count. The device model may already hold part of the
 contact resistance in its fitted source resistance, so the share of R_s
 that the model lacks lies between the metal part (about 0.19 ohm) and the
-extracted 0.48 ohm. The budget is not met as drawn and the item stays
-open.
+extracted 0.48 ohm.
+
+The 0.25 ohm budget was set when the triode term alone limited the
+balanced rejection (10.1). With 0.3 and 0.48 ohm in series with each
+device's source and the MIMs and well left on the Kelvin point, psr
+without mismatch moved from -98.2, -99.4 and -94.6 dB at tt, slow_cold and
+fast_hot to -95.0, -94.6 and -95.0 dB at 0.48 ohm (`signoff sim`,
+schematic, outside CI). The drawing is kept and the budget no longer
+binds, since R_s now costs at most 5 dB at about -95 dB.
 
 6.14 Resistance extraction setup
 --------------------------------
@@ -837,3 +844,59 @@ as the pair's sources do. The row psr_below_carrier (benches/psr_sweep.sp)
 takes the worst excess of the channel over the plain bridge from 20 Hz to
 50 kHz, and reads -13.7, -12.8 and -15.1 dB at tt, slow_cold and fast_hot
 at +1 % (`signoff sim`, core extracted).
+
+10. Balancing pair
+==================
+
+10.1 Balanced rejection set by the triode term
+----------------------------------------------
+
+With mismatch off, psr read -75.7 to -77.9 dB at the three corners and
+-71.8 dB at fs, -20 C, 1.98 V, resistors high, capacitors low. The split
+of 8.1 puts most of it in the triode term: with Vsg held, Rds grows with
+Vsd, so the incremental resistance of the weaker device exceeds its
+static one by about Rds Vsd / (2 Vov), and a supply step unbalances the
+bridge the loop had balanced. 50 fF from each gate to VSS nulled it at tt,
+because the gate then moves less than VBR and the weak side, with its
+larger dRds/dVsg, gains back what the triode term took, but that
+capacitance would have been whatever the routes brought.
+
+Six of each gate's sixteen MIM units now go to the device's drain instead
+of VBR. The gate then follows part of the device's own Vsd ripple, which
+for a square-law device in triode makes Id linear in Vsd when the gate
+sits at the channel's midpoint. Each side is corrected by its own Vsd,
+so the correction tracks Rds over the imbalance range and the corners,
+and the ratio is one of MIM units. The scan below was made on the
+schematic with mismatch off at the three corners and the 27 crossings,
+both imbalance signs (`signoff sim`, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drain units of 16
+     - psr, three corners (dB)
+     - psr, worst of the crossings (dB)
+   * - 0
+     - -75.0 to -77.9
+     - -71.8 (review)
+   * - 5
+     - not run alone
+     - -83.5
+   * - 6
+     - -94.9 to -98.1
+     - -89.6
+   * - 7
+     - -90.5 to -95.4
+     - not run
+   * - 8
+     - -86.3 to -87.6
+     - not run
+
+The optimum lies below the half that the square law asks for, because the
+device's own gate-drain capacitance (about 1.3 pF at W 1500 um) already
+couples the drain. The loop's crossover is unchanged, since the total
+gate capacitance is the same and BRA sits within Rds of VBR. The worst
+mismatch sample improved as well, since its residual offset no longer
+adds to a triode term. The worst of 30 samples went from -68.7 to
+-74.1 dB at tt, and reads -72.7 dB at slow_cold (schematic).
+
