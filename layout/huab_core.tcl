@@ -9,7 +9,9 @@
 # Placement patterns
 # ----------------------------------------------------------------------------
 # A is the positive half (MINP, RLN, MPA, CA), B the negative half,
-# D a dummy, T a tap column. Input positions hold two cells each.
+# D a dummy, T a tap column. Input positions hold two cells each. In the
+# MIM array, rows from the bottom, As and Ad are GA units to the source
+# (CA) and to the drain (CAD), Bs and Bd those of GB.
 
 set pattern(input) {
     {D A B B A D}
@@ -19,12 +21,12 @@ set pattern(balance) {D A B A B A B A B A B A B A B A T B A B A B A B A B A B A 
 set pattern(load)    {D A B B A A B B A A B B A A B B A D}
 set pattern(tail)    {T B T}
 set pattern(mim) {
-    {D D D D D D D D D D}
-    {D A A A A B B B B D}
-    {D A A A A B B B B D}
-    {D A A A A B B B B D}
-    {D A A A A B B B B D}
-    {D D D D D D D D D D}
+    {D  D  D  D  D  D  D  D  D  D}
+    {D  Ad As As Ad As As Ad As D}
+    {D  Bs Bd Bs Bs Bd Bs Bs Bd D}
+    {D  Bd Bs Bs Bd Bs Bs Bd Bs D}
+    {D  As Ad As As Ad As As Ad D}
+    {D  D  D  D  D  D  D  D  D  D}
 }
 
 # ----------------------------------------------------------------------------
@@ -48,7 +50,7 @@ set unit(mim_dummy)     10
 # Floor plan
 # ----------------------------------------------------------------------------
 # Rows from the bottom: tail and bias, loads, input pair, balancing pair,
-# MIM arrays. Values are the y of each block's centre line.
+# MIM array. Values are the y of each block's centre line.
 
 set plan(tail_y)     8.0
 set plan(load_y)     34.5
@@ -506,8 +508,9 @@ rect nwell -80.5 [expr {$yt - 5.7}] 80.5 [expr {$tap_y + 0.6}]
 # than 15 um from a tap. Four bars cross the fingers: BRA, the source
 # collector of A, that of B, and BRB. Each collector is metal2 under
 # metal3, fed from below next to its current centroid. A Kelvin strap
-# leaves the collector beside the feed and runs up to the MIM bottom plates
-# of its half and to the n-well; it carries no bridge current.
+# leaves each source collector beside the feed and runs up to the n-well
+# and to the MIM source buses of its half, and one from each drain
+# collector runs up to its drain buses. No strap carries bridge current.
 
 set yb $plan(balance_y)
 set pitch_b 1.7
@@ -549,6 +552,11 @@ set strap(feed_A) {-3.6 -2.0}
 set strap(tap_A)  {-1.52 -0.32}
 set strap(tap_B)  {0.32 1.52}
 set strap(feed_B) {2.0 3.6}
+
+# Drain Kelvin straps, 3.9 um outside the centroids because the feeds and
+# source straps hold the metal4 nearer the axis
+set drain_strap(A) {-5.6 -4.0}
+set drain_strap(B) {4.0 5.6}
 
 set units(A) {}
 set units(B) {}
@@ -706,23 +714,48 @@ foreach {name bar_name} {tap_A SA tap_B SB} {
     via via3 [expr {$s1 + 0.1}] [expr {[lindex $apron 0] + 0.5}] [expr {$s2 - 0.1}] [expr {[lindex $apron 1] - 1.5}]
 }
 
+# Drain Kelvin straps from BRA and BRB, hopping on metal5 over the n-tap
+# ties to the source straps
+foreach letter {A B} {
+    lassign $bal_bar($letter) b1 b2
+    lassign $drain_strap($letter) s1 s2
+    set hop [expr {$yb + 31.0}]
+    rect m4 $s1 $b1 $s2 [expr {$hop - 1.74}]
+    via via3 [expr {$s1 + 0.1}] [expr {$b1 + 0.5}] [expr {$s2 - 0.1}] [expr {$b2 - 0.5}]
+    via via4 [expr {$s1 + 0.12}] [expr {$hop - 3.1}] [expr {$s2 - 0.12}] [expr {$hop - 1.74}]
+    rect m5 $s1 [expr {$hop - 3.22}] $s2 [expr {$hop + 2.78}]
+    via via4 [expr {$s1 + 0.12}] [expr {$hop + 1.3}] [expr {$s2 - 0.12}] [expr {$hop + 2.66}]
+    rect m4 $s1 [expr {$hop + 1.3}] $s2 [expr {[lindex $apron 1] - 1.3}]
+}
+
 # ============================================================================
-# MIM arrays
+# MIM array
 # ============================================================================
-# Left half unmirrored, right half mirrored about the vertical axis. Each
-# half's bottom plates join in one metal3 sheet that reaches down to the
-# apron. Top plates join on metal4 bars in the gaps between rows and a
-# metal4 spine straight down to the gate buses, hopping over the dummy row
-# on metal5. Dummy plates are shorted to their own bottom plate.
+# One array of both gates' units in a dummy ring, the left half unmirrored
+# and the right half mirrored about the axis. Each row holds one gate. Its
+# bottom plates drop on metal3 tabs and via2 to a source bus and a drain
+# bus on metal2 in the gap on one side of the row, and its top plates leave
+# on metal4 to a bar over the same buses. GA rows face the ring and GB rows
+# face each other, so every bar lies over its own gate's buses. GA bars run
+# out to a metal4 spine left of the ring and GB bars to one on the right.
+# Metal1 trunks under the array join the buses to the Kelvin straps.
+#
 # The kit's bottom-plate contacts run the full height of each unit on
-# metal4, so the top-plate bars stay in the gaps between rows. Metal5 is
-# kept short because Magic extracts its fringe to the substrate through
-# the metal3 sheet.
+# metal4, so the bars stay in the gaps between rows. Rule capm.11 keeps a
+# MIM 1.34 um from any metal3 but its own plate, which sets how far a tab
+# may reach across a gap. Gaps between a GA and a GB row hold no bus, and
+# a metal4 shield on VBR lies between the two gates' plates there.
+#
+# The dummy ring is one metal3 piece on each side of the axis, tied only to
+# that side's source strap, so no metal joins the two source straps.
 
 set mim_gap_x 1.2
-set mim_gap_y 2.4
+set mim_gap(shield) 2.4
+set mim_gap(single) 3.2
+set mim_gap(double) 4.2
 set rows [llength $pattern(mim)]
 set cols [llength [lindex $pattern(mim) 0]]
+set half_cols [expr {$cols / 2}]
 
 proc mim_size {row col} {
     set w [expr {($col == 0 || $col == $::cols - 1) ? $::mim_d : $::mim_w}]
@@ -730,28 +763,95 @@ proc mim_size {row col} {
     return [list $w $l]
 }
 
-# Column centres from the axis outward, row centres from the apron upward
-set half_cols [expr {$cols / 2}]
+# Gate of each row and the gap its buses and bar use; gap k lies above row k
+for {set row 0} {$row < $rows} {incr row} {
+    set gate($row) ""
+    foreach token [lindex $pattern(mim) $row] {
+        if {$token ne "D"} { set gate($row) [string index $token 0] }
+    }
+}
+for {set gap 0} {$gap < $rows - 1} {incr gap} { set gap_rows($gap) {} }
+for {set row 1} {$row < $rows - 1} {incr row} {
+    set below [expr {$row - 1}]
+    set face($row) [expr {$gate($below) in [list "" $gate($row)] ? $below : $row}]
+    lappend gap_rows($face($row)) $row
+}
+
+# Column centres and metal3 edges from the axis outward
 set x [expr {-$mim_gap_x / 2.0}]
 for {set col [expr {$half_cols - 1}]} {$col >= 0} {incr col -1} {
     set w [lindex [mim_size 1 $col] 0]
     set center [expr {$x - ($w / 2.0 + 0.93)}]
+    set mirror_col [expr {$cols - 1 - $col}]
     set mim_x($col) $center
-    set mim_x([expr {$cols - 1 - $col}]) [expr {-$center}]
+    set mim_x($mirror_col) [expr {-$center}]
+    set col_edge($col) [list [expr {$center - $w / 2.0 - 0.93}] $x]
+    set col_edge($mirror_col) [list [expr {-$x}] [expr {-$center + $w / 2.0 + 0.93}]]
     set x [expr {$center - ($w / 2.0 + 0.93) - $mim_gap_x}]
 }
-set mim_left [expr {$x + $mim_gap_x}]
+set mim_left  [lindex $col_edge(0) 0]
+set mim_right [lindex $col_edge([expr {$cols - 1}]) 1]
+set inner_left  [lindex $col_edge(0) 1]
+set inner_right [lindex $col_edge([expr {$cols - 1}]) 0]
+
+# Row centres and metal3 edges from the apron upward
 set y [lindex $apron 1]
 for {set row 0} {$row < $rows} {incr row} {
     set l [lindex [mim_size $row 1] 1]
     set mim_y($row) [expr {$y + $l / 2.0 + 0.2}]
-    set y [expr {$y + $l + 0.4 + $mim_gap_y}]
+    set row_edge($row) [list $y [expr {$y + $l + 0.4}]]
+    if {$row < $rows - 1} {
+        set kind [lindex {shield single double} [llength $gap_rows($row)]]
+        set y [expr {$y + $l + 0.4 + $mim_gap($kind)}]
+    }
 }
-set mim_top [expr {$y - $mim_gap_y}]
+
+# Bus band of each gap: source and drain buses, 0.8 um each, and the bar
+# above them. A tab from the far row must stop 1.14 um short of the near one.
+for {set gap 0} {$gap < $rows - 1} {incr gap} {
+    set low  [lindex $row_edge($gap) 1]
+    set high [lindex $row_edge([expr {$gap + 1}]) 0]
+    set served $gap_rows($gap)
+    switch [llength $served] {
+        0 { continue }
+        1 {
+            if {$face([lindex $served 0]) == [lindex $served 0]} {
+                set band [expr {$low + 0.15}]
+                set order {S D}
+            } else {
+                set band [expr {$high - 1.95}]
+                set order {D S}
+            }
+        }
+        2 {
+            set band [expr {$low + 1.2}]
+            set order {D S}
+        }
+    }
+    set mim_bus($gap,[lindex $order 0]) [list $band [expr {$band + 0.8}]]
+    set mim_bus($gap,[lindex $order 1]) [list [expr {$band + 1.0}] [expr {$band + 1.8}]]
+    set gap_bar($gap) [list [expr {$band + 0.2}] [expr {$band + 1.6}]]
+    set gap_gate($gap) $gate([lindex $served 0])
+}
+
+# Trunks under the array, below the Kelvin straps
+set mim_trunk(A,S) [list [expr {[lindex $strap(tap_A) 0] + 0.1}] [expr {[lindex $strap(tap_A) 1] - 0.1}]]
+set mim_trunk(B,S) [list [expr {[lindex $strap(tap_B) 0] + 0.1}] [expr {[lindex $strap(tap_B) 1] - 0.1}]]
+set mim_trunk(A,D) [list [expr {[lindex $drain_strap(A) 0] + 0.3}] [expr {[lindex $drain_strap(A) 1] - 0.3}]]
+set mim_trunk(B,D) [list [expr {[lindex $drain_strap(B) 0] + 0.3}] [expr {[lindex $drain_strap(B) 1] - 0.3}]]
+
+# Spines outside the ring
+set mim_spine(A) [list [expr {$mim_left - 3.0}] [expr {$mim_left - 1.4}]]
+set mim_spine(B) [list [expr {$mim_right + 1.4}] [expr {$mim_right + 3.0}]]
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
 
 for {set row 0} {$row < $rows} {incr row} {
+    lassign $row_edge($row) e1 e2
     for {set col 0} {$col < $cols} {incr col} {
-        set letter [lindex $pattern(mim) $row $col]
+        set token [lindex $pattern(mim) $row $col]
         lassign [mim_size $row $col] w l
         set kind [expr {$w == $mim_w ? ($l == $mim_l ? "mim" : "mim_end") : ($l == $mim_l ? "mim_side" : "mim_corner")}]
         set mirror [expr {$col >= $half_cols}]
@@ -760,51 +860,213 @@ for {set row 0} {$row < $rows} {incr row} {
         set y $mim_y($row)
         place $cell($kind) "XMIM_${row}_$col" $x $y [expr {$mirror ? "h" : "0"}]
         set plate [expr {$x - $sign * 0.73}]
-        if {$letter eq "D"} {
+        if {$token eq "D"} {
             set x1 [expr {$x + $sign * ($w / 2.0 - 1.0)}]
             set x2 [expr {$x + $sign * ($w / 2.0 + 0.6)}]
             rect m4 [expr {min($x1, $x2)}] [expr {$y - 1.5}] [expr {max($x1, $x2)}] [expr {$y + 1.5}]
-        } else {
-            set edge [expr {$y + $l / 2.0}]
-            rect m4 [expr {$plate - 1.0}] [expr {$edge - 0.4}] [expr {$plate + 1.0}] [expr {$edge + 2.0}]
-            lappend plates($letter,$row) $plate
+            continue
         }
+
+        set net [string toupper [string index $token 1]]
+        set gap $face($row)
+        lassign $gap_bar($gap) g1 g2
+        lassign $mim_bus($gap,$net) u1 u2
+        set um [expr {($u1 + $u2) / 2.0}]
+
+        # top plate to the bar, bottom plate to its bus
+        if {$gap == $row} {
+            set edge [expr {$y + $l / 2.0}]
+            rect m4 [expr {$plate - 1.0}] [expr {$edge - 0.4}] [expr {$plate + 1.0}] $g2
+            set tx [expr {$x - 6.0}]
+            rect m3 [expr {$tx - 1.0}] [expr {$e2 - 0.5}] [expr {$tx + 1.0}] $u2
+        } else {
+            set edge [expr {$y - $l / 2.0}]
+            rect m4 [expr {$plate - 1.0}] $g1 [expr {$plate + 1.0}] [expr {$edge + 0.4}]
+            set tx [expr {$x + 6.0}]
+            rect m3 [expr {$tx - 1.0}] $u1 [expr {$tx + 1.0}] [expr {$e1 + 0.5}]
+        }
+        via via2 [expr {$tx - 0.8}] [expr {$um - 0.2}] [expr {$tx + 0.8}] [expr {$um + 0.2}]
+        lappend plates($gap) $plate
     }
 }
 
-# Bottom-plate sheets, with the aprons closer to the axis where the
-# Kelvin straps land
-rect m3 $mim_left [lindex $apron 0] [expr {-$mim_gap_x / 2.0}] $mim_top
-rect m3 [expr {$mim_gap_x / 2.0}] [lindex $apron 0] [expr {-$mim_left}] $mim_top
-rect m3 [expr {-$mim_gap_x / 2.0}] [lindex $apron 0] -0.2 [lindex $apron 1]
-rect m3 0.2 [lindex $apron 0] [expr {$mim_gap_x / 2.0}] [lindex $apron 1]
+# ----------------------------------------------------------------------------
+# Dummy ring
+# ----------------------------------------------------------------------------
+# Metal3 joins the ring's units across the gaps, one piece each side of the
+# axis, with an apron down to the source strap of that side.
 
-# Top-plate bars and spines
-foreach letter {A B} {
-    set top_bar 0
-    set bottom_row $rows
-    foreach key [array names plates "$letter,*"] {
-        set row [lindex [split $key ,] 1]
-        set xs [lsort -real $plates($key)]
-        set edge [expr {$mim_y($row) + $mim_l / 2.0}]
-        rect m4 [expr {[lindex $xs 0] - 1.0}] [expr {$edge + 0.6}] [expr {[lindex $xs end] + 1.0}] [expr {$edge + 2.0}]
-        set top_bar [expr {max($top_bar, $edge + 2.0)}]
-        set bottom_row [expr {min($bottom_row, $row)}]
+foreach col [list 0 [expr {$cols - 1}]] {
+    lassign $col_edge($col) x1 x2
+    for {set gap 0} {$gap < $rows - 1} {incr gap} {
+        rect m3 $x1 [expr {[lindex $row_edge($gap) 1] - 0.5}] $x2 [expr {[lindex $row_edge([expr {$gap + 1}]) 0] + 0.5}]
     }
+}
+foreach row [list 0 [expr {$rows - 1}]] {
+    lassign $row_edge($row) y1 y2
+    for {set col 0} {$col < $cols - 1} {incr col} {
+        if {$col == $half_cols - 1} { continue }
+        set next [expr {$col + 1}]
+        rect m3 [expr {[lindex $col_edge($col) 1] - 0.5}] $y1 [expr {[lindex $col_edge($next) 0] + 0.5}] $y2
+    }
+}
+rect m3 -2.0 [lindex $apron 0] -0.2 [expr {[lindex $apron 1] + 0.5}]
+rect m3 0.2 [lindex $apron 0] 2.0 [expr {[lindex $apron 1] + 0.5}]
+
+# Wings under the spines and the runs below the array
+set wing_bottom [expr {[lindex $apron 0] - 2.5}]
+set wing_top    [lindex $row_edge([expr {$rows - 1}]) 1]
+set row0_top    [expr {[lindex $row_edge(0) 0] + 0.5}]
+rect m3 [expr {$mim_left - 6.0}] $wing_bottom [expr {$mim_left + 0.5}] $wing_top
+rect m3 [expr {$mim_left - 6.0}] $wing_bottom [expr {[lindex $spine(A) 1] + 1.0}] $row0_top
+rect m3 [expr {$mim_right - 0.5}] $wing_bottom [expr {$mim_right + 6.0}] $wing_top
+rect m3 [expr {[lindex $spine(B) 0] - 1.0}] $wing_bottom [expr {$mim_right + 6.0}] $row0_top
+
+# ----------------------------------------------------------------------------
+# Buses, bars and shields
+# ----------------------------------------------------------------------------
+
+for {set gap 0} {$gap < $rows - 1} {incr gap} {
+    set low  [lindex $row_edge($gap) 1]
+    set high [lindex $row_edge([expr {$gap + 1}]) 0]
+    if {[llength $gap_rows($gap)] == 0} {
+        # shield, tied to the ring on the side of the lower row's gate
+        set s1 [expr {$low + 0.5}]
+        set s2 [expr {$high - 0.5}]
+        if {$gate($gap) eq "A"} {
+            set tie [expr {($mim_left + $inner_left) / 2.0}]
+            rect m4 [expr {$tie - 2.5}] $s1 $inner_right $s2
+        } else {
+            set tie [expr {($mim_right + $inner_right) / 2.0}]
+            rect m4 $inner_left $s1 [expr {$tie + 2.5}] $s2
+        }
+        via via3 [expr {$tie - 2.0}] [expr {$s1 + 0.2}] [expr {$tie + 2.0}] [expr {$s2 - 0.2}]
+        continue
+    }
+
+    # The buses' outer edges run under the plates on either side, so that
+    # no bare substrate is left under the bar and the tabs.
+    set letter $gap_gate($gap)
+    set lower [expr {[lindex $mim_bus($gap,S) 0] < [lindex $mim_bus($gap,D) 0] ? "S" : "D"}]
+    foreach net {S D} {
+        lassign $mim_bus($gap,$net) u1 u2
+        if {$net eq $lower} {
+            rect m2 $inner_left [expr {$low - 0.3}] $inner_right $u2
+        } else {
+            rect m2 $inner_left $u1 $inner_right [expr {$high + 0.3}]
+        }
+        lassign $mim_trunk($letter,$net) t1 t2
+        via via1 $t1 [expr {$u1 + 0.2}] $t2 [expr {$u2 - 0.2}]
+        set trunk_top($letter,$net) $u2
+    }
+
+    lassign $gap_bar($gap) g1 g2
+    set xs [lsort -real $plates($gap)]
+    if {$letter eq "A"} {
+        rect m4 [lindex $mim_spine(A) 0] $g1 [expr {[lindex $xs end] + 1.0}] $g2
+    } else {
+        rect m4 [expr {[lindex $xs 0] - 1.0}] $g1 [lindex $mim_spine(B) 1] $g2
+    }
+    set spine_top($letter) $g2
+}
+
+# ----------------------------------------------------------------------------
+# Floors
+# ----------------------------------------------------------------------------
+# Metal2 under the gaps between a row's plates, run out from the row's
+# nearer bus, and under the shield gaps, so that the top plates' fringes
+# land on the plates' own nets or VBR. A shield gap's floor joins the
+# strips of the row below it and the strips of the row above stop short.
+
+for {set gap 0} {$gap < $rows - 1} {incr gap} {
+    if {[llength $gap_rows($gap)] > 0} { continue }
+    set low  [lindex $row_edge($gap) 1]
+    set high [lindex $row_edge([expr {$gap + 1}]) 0]
+    rect m2 $inner_left [expr {$low - 0.3}] $inner_right [expr {$high + 0.3}]
+}
+
+for {set row 1} {$row < $rows - 1} {incr row} {
+    lassign $row_edge($row) e1 e2
+    set gap $face($row)
+    set lower [expr {[lindex $mim_bus($gap,S) 0] < [lindex $mim_bus($gap,D) 0] ? "S" : "D"}]
+    set upper [expr {$lower eq "S" ? "D" : "S"}]
+    if {$gap == $row} {
+        lassign $mim_bus($gap,$lower) u1 u2
+        set y1 [expr {$e1 + 0.5}]
+        set y2 [expr {($u1 + $u2) / 2.0}]
+    } else {
+        lassign $mim_bus($gap,$upper) u1 u2
+        set y1 [expr {($u1 + $u2) / 2.0}]
+        set y2 [expr {[llength $gap_rows($row)] == 0 ? $e2 + 0.3 : $e2 - 0.5}]
+    }
+    for {set col 0} {$col < $cols - 1} {incr col} {
+        set xg [expr {([lindex $col_edge($col) 1] + [lindex $col_edge([expr {$col + 1}]) 0]) / 2.0}]
+        rect m2 [expr {$xg - 1.0}] $y1 [expr {$xg + 1.0}] $y2
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Trunks
+# ----------------------------------------------------------------------------
+# Each strap lands on a metal3 pad below the array, the source straps on
+# the ring's aprons, and drops to its trunk there.
+
+set pad [list [expr {[lindex $apron 0] + 0.5}] [expr {[lindex $apron 0] + 1.5}]]
+foreach letter {A B} {
+    lassign $drain_strap($letter) s1 s2
+    rect m3 $s1 [lindex $apron 0] $s2 [expr {[lindex $apron 1] - 1.3}]
+    via via3 [expr {$s1 + 0.1}] [expr {[lindex $pad 1] + 0.6}] [expr {$s2 - 0.1}] [expr {[lindex $apron 1] - 1.7}]
+    foreach net {S D} {
+        lassign $mim_trunk($letter,$net) t1 t2
+        stack 1 3 $t1 [lindex $pad 0] $t2 [lindex $pad 1]
+        rect m1 [expr {$t1 - 0.05}] [lindex $pad 0] [expr {$t2 + 0.05}] [expr {$trunk_top($letter,$net) - 0.1}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+# From the top gate-bus stacks on metal4 out below the array to the
+# spines, over metal3 of the ring all the way. Magic sends part of the
+# fringe of every metal4 edge to the substrate, whatever lies below, unless
+# another metal4 edge faces it within 8 um, so VBR guards run alongside.
+
+set run [list [expr {[lindex $apron 0] + 0.5}] [expr {[lindex $apron 0] + 2.1}]]
+foreach letter {A B} {
     lassign $spine($letter) s1 s2
-    set hop_top [expr {$mim_y($bottom_row) - $mim_l / 2.0 - 0.9}]
-    set hop_bottom [expr {[lindex $apron 0] + 0.5}]
-    rect m4 $s1 [expr {$hop_top - 0.5}] $s2 $top_bar
-    via via4 [expr {$s1 + 0.12}] [expr {$hop_top - 1.46}] [expr {$s2 - 0.12}] [expr {$hop_top - 0.1}]
-    via via4 [expr {$s1 + 0.12}] $hop_bottom [expr {$s2 - 0.12}] [expr {$hop_bottom + 1.36}]
-    rect m5 $s1 [expr {$hop_bottom - 0.12}] $s2 [expr {$hop_top - 0.1 + 0.12}]
+    lassign $mim_spine($letter) o1 o2
     lassign $gate_bus(bot,$letter) g1 g2
     lassign $bal_bar($letter) b1 b2
     set sm [expr {($s1 + $s2) / 2.0}]
     rect m4 $s1 [expr {($g1 + $g2) / 2.0 - 0.8}] $s2 [expr {$b1 - 1.0}]
     rect m4 [expr {$sm - 0.25}] [expr {$b1 - 1.0}] [expr {$sm + 0.25}] [expr {$b2 + 1.0}]
-    rect m4 $s1 [expr {$b2 + 1.0}] $s2 [expr {$hop_bottom + 1.41}]
+    rect m4 $s1 [expr {$b2 + 1.0}] $s2 [lindex $run 1]
+    rect m4 [expr {min($s1, $o1)}] [lindex $run 0] [expr {max($s2, $o2)}] [lindex $run 1]
+    rect m4 $o1 [lindex $run 0] $o2 $spine_top($letter)
+
+    # guards on the wing, outside the spine and below the run
+    set r1 [expr {[lindex $run 0] - 2.6}]
+    set r2 [expr {[lindex $run 0] - 1.0}]
+    set top [expr {$spine_top($letter) + 2.6}]
+    if {$letter eq "A"} {
+        set outer [list [expr {$o1 - 2.6}] [expr {$o1 - 1.0}]]
+        rect m4 [lindex $outer 0] $r1 [expr {$s1 - 1.0}] $r2
+    } else {
+        set outer [list [expr {$o2 + 1.0}] [expr {$o2 + 2.6}]]
+        rect m4 [expr {$s2 + 1.0}] $r1 [lindex $outer 1] $r2
+    }
+    lassign $outer x1 x2
+    rect m4 $x1 $r1 $x2 $top
+    foreach y [list $r1 [expr {$top - 1.6}]] {
+        via via3 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + 1.5}]
+    }
 }
+
+# The pair's n-well reaches on under the whole array. The top plates'
+# fringes through the gaps between plates then land on VBR rather than
+# on the substrate.
+rect nwell [expr {[lindex $mim_spine(A) 0] - 6.0}] [expr {[lindex $run 0] - 6.0}] \
+    [expr {[lindex $mim_spine(B) 1] + 6.0}] [expr {[lindex $row_edge([expr {$rows - 1}]) 1] + 6.0}]
 
 # ============================================================================
 # Connections between blocks
