@@ -589,6 +589,145 @@ ring columns reach by metal1 stubs, and a metal4 riser at the left edge
 carries it down to the tail's VDD bar. The row ends' dummy fingers moved
 to the well bar too, so they are shorted devices on VDD.
 
+6.13 Holding units on the drain
+-------------------------------
+
+When six of each gate's sixteen holding units moved to the drain of the
+balancing device (CAD and CBD in balpair), the drawing still joined the
+bottom plates of each half in one VBR sheet, and LVS failed. The two
+arrays side by side are now one array in which the four groups are
+interleaved about a common centre. Inside the dummy ring the rows are GA,
+GB, GB and GA, each group is point-symmetric about the array centre, and
+every unit has its own bottom plate. The plates of a row drop on metal3
+tabs to a source bus and a drain bus on metal2 in the gap on one side of
+the row, and its top plates join a metal4 bar over the same buses. The GA
+rows face the ring and the two GB rows share the middle gap, so that no
+bar passes over the other gate's buses. The gaps between a GA and a GB row
+hold no bus but a metal4 shield on VBR. GA leaves on a spine left of the
+ring and GB on one to the right.
+
+Metal1 trunks under the array join the buses to the source Kelvin straps
+and to two new drain Kelvin straps from BRA and BRB. These sit 3.9 um
+outside the collectors' current centroids, because the feeds and the
+source straps hold the metal4 nearer the axis, and they hop on metal5 over
+the n-tap ties. The ring is one metal3 piece on each side of the axis,
+tied only to that side's source strap, so that no metal joins the two
+source straps. Rule capm.11 keeps a MIM 1.34 um from any metal3 but its
+own plate, so a tab must stop 1.14 um short of the far row. The gaps are
+3.2 um where one row's buses lie, 4.2 um where two rows share them and
+2.4 um at a shield.
+
+6.14 Gate capacitance to the substrate in the split array
+---------------------------------------------------------
+
+The first drawing of 6.13 had 22.7 fF from GA and 21.3 fF from GB to VSS,
+against 8.4 fF before. Part came through the gaps between the separate
+plates, which left the substrate open beside the bars and the plate edges.
+The rest is how Magic extracts fringe. Every metal4 edge that no other
+metal4 edge faces within the 8 um halo sends about 15 aF/um to the
+substrate, whatever lies below. A 100 um line over a wide metal3 sheet
+extracts 3.0 fF to the substrate, and the same line between two metal4
+neighbours 0.04 fF. The buses now reach under the plate edges, metal2
+floors fill the gaps between the plates of a row and under the shields,
+the pair's n-well reaches under the array, and the ring's metal3 runs
+under the spines and under their runs below the array, with metal4 VBR
+guards beside them.
+
+The gates' capacitances from the extracted netlist of
+`signoff run signoff/huab_core.toml` are listed below, without the
+holding units themselves (ten units of 1.269 pF to VBR and six to the
+gate's own drain).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - To
+     - GA (fF)
+     - GB (fF)
+   * - VBR
+     - 785.3
+     - 736.0
+   * - Own drain (BRA, BRB)
+     - 380.9
+     - 376.0
+   * - VSS
+     - 8.5
+     - 7.4
+   * - Other gate
+     - 3.2
+     - 3.2
+   * - Other drain
+     - 2.2
+     - 1.9
+
+Most of the VBR and drain figures are the top plates' metal4 over their
+own bottom plates, which Magic extracts beside the device. GA then holds
+21.48 pF and GB 21.43 pF, 0.26% apart, and the drain takes 0.372 and
+0.373 of each against 6/16 (0.375) on the schematic.
+
+6.15 Supply rejection on the extracted core
+-------------------------------------------
+
+The supply rejection with mismatch off is listed below from
+`signoff sim signoff/huab.toml psr --samples 0 --at imbalance=0.01,-0.01`,
+on the schematic (--schematic) and with the core extracted from the
+drawing of 6.13 and 6.14. All figures are in dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Imbalance
+     - psr_db, schematic
+     - psr_db, extracted
+     - psr_vdd_db, extracted
+     - psr_vbr_db, extracted
+   * - tt
+     - +1%
+     - -97.5
+     - -97.8
+     - -92.5
+     - -90.0
+   * - tt
+     - -1%
+     - -97.4
+     - -96.0
+     - -93.1
+     - -90.5
+   * - slow_cold
+     - +1%
+     - -98.0
+     - -103.4
+     - -93.4
+     - -92.0
+   * - slow_cold
+     - -1%
+     - -98.5
+     - -99.0
+     - -98.4
+     - -94.7
+   * - fast_hot
+     - +1%
+     - -95.7
+     - -92.3
+     - -91.8
+     - -87.3
+   * - fast_hot
+     - -1%
+     - -94.9
+     - -91.1
+     - -92.0
+     - -87.4
+
+The extracted wiring moves the optimum drain share. Copies of the
+extracted decks with capacitance moved from each gate's drain to VBR, the
+gate's total held, gave their best psr_db at 0.3 to 0.6 pF moved at tt and
+slow_cold, a quarter to a half of a 1.269 pF unit, and at more than 1.2 pF
+at fast_hot, -1% (-95.4 dB at 1.2 pF). Six drain units remain the nearest
+whole count at tt and slow_cold.
+
 7. Crossings
 ============
 
