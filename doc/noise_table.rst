@@ -16,8 +16,8 @@ mismatch.
 
 Supply noise is assumed white at 10 uV/rtHz on VDD and VBR together. It
 reaches the input through the supply rejection at 22 kHz of the worst of
-30 mismatch samples at each of +1% and -1% imbalance, -68.70 dB (sample
-3 at +1%), in the same corner, supply and temperature.
+30 mismatch samples at each of +1% and -1% imbalance, -74.22 dB (sample
+7 at +1%), in the same corner, supply and temperature.
 
 The contribution of each block is given in the following table.
 
@@ -29,41 +29,41 @@ The contribution of each block is given in the following table.
      - Share (%)
    * - Bridge gauges
      - 4.08
-     - 10.7
+     - 11.4
    * - Balancing pair
-     - 0.32
+     - 0.31
      - 0.1
    * - Preamplifier pair
      - 6.58
-     - 27.8
+     - 29.7
    * - Preamplifier loads
      - 2.64
-     - 4.5
+     - 4.8
    * - Preamplifier tail
      - 0.00
      - 0.0
    * - Gain stage (gainamp, gainreplica, gainfb)
      - 8.59
-     - 47.4
+     - 50.5
    * - Balance loop (loopgm, gatecm)
-     - 0.72
+     - 0.69
      - 0.3
    * - Bias
      - 1.00
-     - 0.6
+     - 0.7
    * - Core dummy devices
      - 0.00
      - 0.0
-   * - Supply, 10 uV/rtHz at -68.70 dB (worst mismatch sample)
-     - 3.67
-     - 8.7
+   * - Supply, 10 uV/rtHz at -74.22 dB (worst mismatch sample)
+     - 1.94
+     - 2.6
    * - Total
-     - 12.48
+     - 12.08
      - 100.0
 
 The largest contributor is the gain stage (gainamp, gainreplica,
-gainfb), with 47.4% of the noise power. Without the supply the total is
-11.93 nV/rtHz, which is the noise bench's vn_nv. The bridge row is
+gainfb), with 50.5% of the noise power. Without the supply the total is
+11.92 nV/rtHz, which is the noise bench's vn_nv. The bridge row is
 within 1% of the thermal noise of the 1 kohm gauges at 300 K, 4.075
 nV/rtHz at this imbalance. The bias row holds the bench's 10 Mohm
 reference resistor at IBIAS as well. The core's 12 dummy devices, with
