@@ -16,10 +16,12 @@ gates until the DC part of that output is zero. The gates' mean is held
 at VG_CM, which a triode replica of the balancing device sets so that its
 Rds is a fixed fraction of a poly resistor. The loop's crossover then
 follows that ratio, the MIMs and loopgm's bias rather than the pair's
-threshold and mobility. A 20.2 pF cap_mim_m3_1 from
-each gate to VBR holds Vgs at the carrier, so ripple on VBR cannot modulate
-Rds, and the balanced bridge passes only the ripple that the channel's own
-offset leaves. The technique follows "Supply-noise rejection of the
+threshold and mobility. Each gate holds 20.2 pF of cap_mim_m3_1. Ten of
+its sixteen units go to VBR and hold Vgs at the carrier, so ripple on VBR
+cannot modulate Rds through the gate. Six go to the device's own drain
+(BRA, BRB), so the gate follows part of the Vsd ripple, which cancels the
+growth of Rds with Vsd in triode. The balanced bridge then passes only the
+ripple that the channel's own offset leaves. The technique follows "Supply-noise rejection of the
 Wheatstone bridge: application to piezoresistive MEMS" (translated title),
 sections 3 and 4.
 
@@ -29,8 +31,9 @@ sections 3 and 4.
          |                  |                                |
         CA  MPA        MPB  CB        balpair                bias: cascode mirrors,
          |  |GA          GB|  |                              constant-gm core,
-         +--+              +--+                              VG_CM triode replica, VCM
-           BRA            BRB                                  |
+         +--+--CAD    CBD--+--+                              VG_CM triode replica, VCM
+            |   |      |   |                                   |
+           BRA--+      +--BRB                                  |
             R1             R2        gauges (testbench)        | IPRE IGA ILGM IGCM
             +-- INP   INN --+                                  | VG_CM VCM
             R3             R4                                  |
@@ -228,9 +231,12 @@ model_feedthrough_offset.csv).
 The core (huab_core) is drawn by one Magic script from the kit's own
 device generators and measures 250 x 422 um. From the bottom it holds
 the tail and bias diode, the interleaved poly loads, the input pair as a
-two-row common centroid in an n-well on VDD, the interdigitated balancing pair with Kelvin
-taps to the MIM bottom plates, and the two mirrored arrays of sixteen
-25 x 25 um MIMs inside a dummy ring. It passes DRC and LVS in
+two-row common centroid in an n-well on VDD, the interdigitated balancing
+pair with Kelvin taps from its source and drain collectors, and one array
+of thirty-two 25 x 25 um MIMs inside a dummy ring. In the array, rows of
+GA and GB units alternate GA, GB, GB, GA, and each of the four groups
+(each gate's ten source units and six drain units) is point-symmetric
+about the array's centre. It passes DRC and LVS in
 `signoff run signoff/huab_core.toml`, and every channel figure of
 section 4 is simulated with its extracted netlist. The other blocks are
 not drawn. The gain stage's own nets and its mirror network carry

@@ -5,10 +5,13 @@ SKY130. It amplifies the 22 kHz resonant carrier of a Wheatstone bridge of
 four 1 kohm gauges by 46 dB and rejects the bridge supply's noise by
 feedback balancing of the bridge. A triode pfet_01v8 sits in series with
 each bridge branch, and a slow loop steers their gates until the
-preamplifier's DC output is zero. A 20.2 pF cap_mim_m3_1 (16 units of
-25 x 25 um) from each gate to the bridge supply holds Vgs at the carrier,
-so supply ripple cannot modulate Rds, and the balanced bridge passes only
-the ripple that the channel's own offset leaves. The gates' mean is held
+preamplifier's DC output is zero. Each gate holds 20.2 pF of
+cap_mim_m3_1 in 16 units of 25 x 25 um. Ten go to the bridge supply and
+hold Vgs at the carrier, so supply ripple cannot modulate Rds through the
+gate. Six go to the device's own drain, so the gate follows part of its
+Vsd ripple, which cancels the growth of Rds with Vsd in triode. The
+balanced bridge then passes only the ripple that the channel's own offset
+leaves. The gates' mean is held
 at VG_CM, set by a triode replica of the balancing device so that the
 loop's crossover follows resistor and capacitor ratios. The technique follows "Supply-noise rejection of the
 Wheatstone bridge: application to piezoresistive MEMS" (translated title),
@@ -21,8 +24,9 @@ sections 3 and 4.
         │               │                             │
        CA  MPA      MPB  CB        balpair            bias: cascode mirrors,
         │  │GA        GB│ │                            constant-gm core,
-        └──┤            ├─┘                            VG_CM triode replica, VCM
-          BRA          BRB                              │
+        └──┼──CAD  CBD──┼─┘                            VG_CM triode replica, VCM
+           │   │    │   │                               │
+          BRA──┘    └──BRB                              │
            R1           R2          gauges (bench)      │ IPRE IGA ILGM IGCM
            ├── INP  INN ─┤                              │ VG_CM VCM
            R3           R4                              │
@@ -106,8 +110,10 @@ the boosted loop settling by about 3.5 ms and the balanced carrier after.
 The core layout is drawn by layout/huab_core.tcl (250 x 422 um, 250
 extracted transistors). From the bottom: tail and bias diode, the
 interleaved poly loads, the input pair as a two-row common centroid, the
-interdigitated balancing pair with Kelvin taps to the MIM bottom plates,
-and the two mirrored MIM arrays inside a dummy ring.
+interdigitated balancing pair with Kelvin taps from its source and drain
+collectors to the MIM bottom plates, and one MIM array inside a dummy
+ring, in which the four groups of holding units (each gate's source and
+drain units) are interleaved about a common centre.
 
 ![Core layout](doc/huab_core_layout.png)
 
@@ -131,8 +137,11 @@ datasheet's table (doc/characteristics.rst) from the values of the last
 their tables, into doc/. These three are not part of CI.
 `make crossings` runs the benches once at the crossings of the supply,
 temperature, process and passive ranges (sweeps/crossings.toml), THD
-with 30 mismatch samples at every fs and sf crossing, and the balance
-loop with 30 mismatch samples at every crossing. It is not part of CI.
+and supply rejection with 30 mismatch samples at every fs and sf
+crossing, and the balance loop with 30 mismatch samples at every
+crossing. `make straps` extracts the core with resistance and prints the
+balancing devices' source and drain strap resistance. Neither is part of
+CI.
 
 The project needs `signoff`, the sign-off command installed on the
 machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
