@@ -9,7 +9,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 
 .PHONY: all setup netlist schematics layout sim crossings model-sweeps noise-table noise-check characteristics plots \
-        test test-measure signoff clean
+        offset-budget test test-measure signoff clean
 
 all: netlist
 
@@ -134,6 +134,22 @@ noise-table: netlist layout
 	$(SIGNOFF) sim signoff/huab.toml psr --corner tt -j 8 --out $(NOISE_RUNS)/psr
 	tclsh tcl/noise_budget.tcl $(NOISE_RUNS)/noise/spec/noise/tt \
 	    $(NOISE_RUNS)/psr/spec/psr $(NOISE_TABLE)
+
+# ----------------------------------------------------------------------------
+# Offset budget, run outside CI
+# ----------------------------------------------------------------------------
+# The psr row's 30 samples at both signs on the schematic, then copies of
+# the worst sample's deck at each corner with mismatch on in one source at
+# a time. The spread of each share is taken over the slow_cold samples.
+
+OFFSET_RUNS    ?= build/offset_budget
+OFFSET_CORNERS := tt slow_cold fast_hot
+
+offset-budget: netlist
+	rm -rf $(OFFSET_RUNS)
+	$(SIGNOFF) sim signoff/huab.toml psr --corner $$(echo $(OFFSET_CORNERS) | tr ' ' ,) --schematic \
+	    -D core_wires=core_wires --at imbalance=0.01,-0.01 -j 2 --out $(OFFSET_RUNS)/psr
+	tclsh tcl/offset_budget.tcl -spread slow_cold $(OFFSET_RUNS)/psr/spec/psr $(OFFSET_RUNS) $(OFFSET_CORNERS)
 
 # ----------------------------------------------------------------------------
 # Datasheet characteristics

@@ -475,6 +475,24 @@ accurate: a least-squares fit of a sine, a constant and a ramp to the same
 points gave 46.231 and 46.206 dB against 46.229 and 46.205 dB from the
 1 us run. The recovery figures now come from that fit.
 
+5.9 Mismatch draws moved by wrapping devices
+--------------------------------------------
+
+The offset budget first split the preamplifier into pair and loads by
+moving the devices that were to be off into subckts of their own, each
+with MC_MM_SWITCH at 0. The pair's share of sample 8 then read +190 uV
+against a share of -212 uV for the whole preamplifier, and the shares
+left -334 uV unexplained. ngspice draws mismatch in the order of
+expansion, and a device one level deeper draws later, so the wrapped
+devices took other devices' draws. The budget now leaves the netlist's
+structure alone and sets the kit's mismatch parameter of each model that
+is off (for example sw_mm_sky130_fd_pr__res_high_po) to 0 inside the
+cell, and the shares of every corner add to the residual within 1.2 uV.
+A first copy of the deck with mismatch off also kept it on, because
+sign-off writes the header's parameters a second time at the end of the
+deck. Every MC_MM_SWITCH line of the copy is now replaced, and the copy
+must equal a run with every cell switched off locally.
+
 6. Core layout
 ==============
 

@@ -133,6 +133,10 @@ their tables, into doc/. These three are not part of CI.
 temperature, process and passive ranges (sweeps/crossings.toml), THD
 with 30 mismatch samples at every fs and sf crossing, and the balance
 loop with 30 mismatch samples at every crossing. It is not part of CI.
+`make offset-budget` runs the psr row's 30 samples on the schematic and
+prints the share of each mismatch source in the worst sample at tt,
+slow_cold and fast_hot, and the spread of the main shares at slow_cold
+(datasheet section 6.1). It is not part of CI either.
 
 The project needs `signoff`, the sign-off command installed on the
 machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
