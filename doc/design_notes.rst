@@ -240,6 +240,30 @@ each, fingers still 1.5 um), and the same ten samples settle in 2.5 to
 8.3 ms. Over the 27 crossings without mismatch the slowest start-up at
 0.3 % is 6.2 ms (ff, -20 C, 1.98 V).
 
+3.9 loopgm offset over the preamplifier gain
+--------------------------------------------
+
+In the worst psr sample (sample 8, schematic) loopgm's offset of 0.75 to
+0.78 mV at its input gave 89 to 112 uV of the residual, as much as the
+preamplifier's pair. Its input pair and its fold mirrors gave about
+0.38 mV each (offset budget, datasheet section 6.1). A pair of 160/20
+(four times the area) halved the pair's term, but its deeper weak
+inversion raised gm, and the crossover at tt went from 123.3 to 132.9 Hz
+(+7.8%). The pair is now 80/40 as two units of 80/20 in series, which
+keeps W/L at 2, and every fold diode and sink is eight 8/20 units in
+series (four times the area at the same W/L). The crossover is 125.4 Hz
+(+1.7%) and the phase margin 82.1 degrees (88.3 before) at tt, +1%,
+because the fold mirrors' gate capacitance lowers their pole.
+
+Over the psr row's 30 samples loopgm's offset sigma fell from 0.62 to
+0.45 mV and the residual sigma from 152 to 160 uV to 146 to 149 uV. The
+worst sample still moved from -72.71 to -70.99 dB at slow_cold, so
+psr_stretch is now missed on the schematic. The new devices changed every
+later draw, and the new worst die (sample 2) has -302 uV from the
+preamplifier pair, which the old loopgm draw had partly cancelled. The
+gate sources (0.30 mV in that sample) are now loopgm's largest term, and
+the preamplifier pair holds the row (datasheet section 6.1).
+
 4. Bias
 =======
 
