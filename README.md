@@ -140,8 +140,11 @@ temperature, process and passive ranges (sweeps/crossings.toml), THD
 and supply rejection with 30 mismatch samples at every fs and sf
 crossing, and the balance loop with 30 mismatch samples at every
 crossing. `make straps` extracts the core with resistance and prints the
-balancing devices' source and drain strap resistance. Neither is part of
-CI.
+balancing devices' source and drain strap resistance. `make
+offset-budget` runs the psr row's 30 samples on the schematic and prints
+the share of each mismatch source in the worst sample at tt, slow_cold
+and fast_hot, and the spread of the main shares at slow_cold (datasheet
+section 6.1). None of these three is part of CI.
 
 The project needs `signoff`, the sign-off command installed on the
 machine, Magic, and the SKY130 PDK under $PDK_ROOT. The last line of
