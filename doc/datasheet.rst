@@ -186,8 +186,8 @@ copies of its deck with mismatch on in one source at a time. A source is
 switched off by parameters inside its own cell (the kit's MC_MM_SWITCH,
 or the mismatch parameter of one model where a cell is split), so every
 other device keeps its draw. The shares of the worst sample are given in
-the following table, on the schematic, before loopgm was enlarged (sample
-8, commit db1b81c) and as built (sample 2). Mismatch draws follow
+the following table, on the schematic, before loopgm was enlarged
+(sample 8) and as built (sample 2). Mismatch draws follow
 instance order, so the two netlists are different dies.
 
 =================================  ======  =========  ========  ======  =========  ========
