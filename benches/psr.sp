@@ -28,20 +28,18 @@ ac lin 1 22k 22k
 let gain_db = vdb(vout) - db(v(inp) - v(inn))
 print gain_db
 
-* VDD and VBR rippled together, then each alone
+* VDD alone, then VBR alone. Each ac recomputes the operating point, the
+* longest step of a run, so the two together are taken as their sum.
 alter @v.xbridge.v1[acmag] = 0
 alter @v.xbridge.v4[acmag] = 0
 alter @vdd[acmag] = 1
-alter @vbr[acmag] = 1
-ac lin 1 22k 22k
-let psr_db = vdb(vout) - ac1.gain_db
-alter @vbr[acmag] = 0
 ac lin 1 22k 22k
 let psr_vdd_db = vdb(vout) - ac1.gain_db
 alter @vdd[acmag] = 0
 alter @vbr[acmag] = 1
 ac lin 1 22k 22k
 let psr_vbr_db = vdb(vout) - ac1.gain_db
+let psr_db = db(ac2.v(vout) + v(vout)) - ac1.gain_db
 
 * 50 fF more from GA to VSS, then from both gates, both supplies rippled
 alter @vdd[acmag] = 1
@@ -56,14 +54,12 @@ let psr_gates_db = vdb(vout) - ac1.gain_db
 let gate_loads_ff = 1e15 * (@c.xdut.xwire.c_ga_vss[capacitance] + @c.xdut.xwire.c_gb_vss[capacitance])
 
 setplot ac2
-print psr_db
-setplot ac3
 print psr_vdd_db
+setplot ac3
+print psr_vbr_db psr_db
 setplot ac4
-print psr_vbr_db
-setplot ac5
 print psr_gate_a_db
-setplot ac6
+setplot ac5
 print psr_gates_db gate_loads_ff
 .endc
 .end
