@@ -1,4 +1,5 @@
 * gates.sp: loop transconductor into the gate capacitors of the core
+.include ../../spice/top_wires.spice
 .include ../bench_models.spice
 
 .param vdd=1.8 gauge_dtemp=-0.15 imbalance=0.01 out_cm=0.56 cm_ripple_mag=0 cm_ripple_deg=0
@@ -38,6 +39,10 @@ vsb      gb_out gb     dc 0
 xcm      vdd 0 ga gb vg_cm cmc pdn boost_n igcm  gatecm
 icm_a    0      ga     dc 0 ac 0
 icm_b    0      gb     dc 0 ac 0
+
+* The channel's estimated wire loads, VOUT's on VSS since there is no
+* gain stage. The bias nets' loads move the gates' quadrature ripple.
+xwire    0 vbr 0 vcm cmc pdn boost_n ipre iga ilgm igcm vg_cm ga gb  top_wires
 
 .control
 set num_threads=1
