@@ -33,6 +33,12 @@ xbridge  bra_gauge brb_gauge inp inn 0  bridge imbalance={imbalance}
 +        vsin=1m carrier_from={carrier_on} vburst=19m burst_from={overload_from} burst_to={overload_to}
 cadc     vout     0        2p
 
+* Edges every 5 us from carrier_on place time points there, since the
+* carrier fits need eight samples in two periods and ngspice's own steps
+* thinned to six at slow_cold after the overload.
+vtick    tick     0        pulse(0 1 {carrier_on} 1n 1n 4.999u 10u)
+rtick    tick     0        1meg
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -186,12 +186,13 @@ copies of its deck with mismatch on in one source at a time. A source is
 switched off by parameters inside its own cell (the kit's MC_MM_SWITCH,
 or the mismatch parameter of one model where a cell is split), so every
 other device keeps its draw. The shares of the worst sample are given in
-the following table, on the schematic, before loopgm was enlarged
-(sample 8) and as built (sample 2). Mismatch draws follow
-instance order, so the two netlists are different dies.
+the following table, on the schematic, as built (sample 8) and for a
+trial with loopgm's units at four times the area (sample 2), which was
+not kept (design notes, 3.9). Mismatch draws follow instance order, so
+the two netlists are different dies.
 
 =================================  ======  =========  ========  ======  =========  ========
-Share of the residual (uV)         Before                       As built
+Share of the residual (uV)         As built                     loopgm trial
 ---------------------------------  ---------------------------  ---------------------------
 Corner                             tt      slow_cold  fast_hot  tt      slow_cold  fast_hot
 =================================  ======  =========  ========  ======  =========  ========
@@ -208,12 +209,12 @@ psr (dB)                           -74.13  -72.71     -75.19    -72.24  -70.99  
 =================================  ======  =========  ========  ======  =========  ========
 
 loopgm's share is its offset at its input over the preamplifier's gain.
-Before, that offset was 0.75 to 0.78 mV in sample 8, from its input pair
-and its fold mirrors (about 0.38 mV each). As built it is 0.55 mV in
-sample 2, from its input pair (0.31 mV) and its gate sources (0.30 mV).
-Sample 2's pair and loads are the same die in both netlists, and before
-loopgm's share of +85 uV at slow_cold cancelled part of its pair's
--302 uV.
+As built, that offset is 0.75 to 0.78 mV in sample 8, from its input
+pair and its fold mirrors (about 0.38 mV each). In the trial it was
+0.55 mV in sample 2, from its input pair (0.31 mV) and its gate sources
+(0.30 mV). Sample 2's pair and loads are the same die in both netlists,
+and as built loopgm's share of +85 uV at slow_cold cancels part of its
+pair's -302 uV.
 
 The kit's models hold threshold mismatch and poly sheet mismatch only
 (the current factor term is not in the models, so beta mismatch is zero
@@ -233,7 +234,7 @@ res_high_po head           4.3 ohm per head at 2.85 um width
 The preamplifier pair works in weak inversion, so its threshold
 difference refers to the input one to one, and a load difference refers
 as dR/R over gm/I (about 20 per volt). loopgm's spread is the measured
-sigma at its input over 30 samples (0.62 mV before, 0.45 mV as built)
+sigma at its input over 30 samples (0.62 mV as built, 0.45 mV in the trial)
 over the gain at slow_cold, because its stacked units do not average
 their thresholds evenly. The spread of each source at the input is listed
 in the following table.
@@ -244,20 +245,21 @@ Source                     Area                                      Sigma    Ne
 Preamplifier input pair    10,008 um^2 per device (8 x 625.5/2)      154 uV   5.3 times its area alone, or 4
                                                                               times with the loads at 1.6 times
 Preamplifier loads         8 segments of 2.85 x 29.25 um per load    63 uV    cannot hold the row alone
-loopgm before              pair 800 um^2, sinks 4 x 4/20 in series   89 uV    cannot hold the row alone
-loopgm as built            pair 3200 um^2, sinks 8 x 8/20 in series  64 uV    cannot hold the row alone
+loopgm as built            pair 800 um^2, sinks 4 x 4/20 in series   89 uV    cannot hold the row alone
+loopgm trial               pair 3200 um^2, sinks 8 x 8/20 in series  64 uV    cannot hold the row alone
 =========================  ========================================  =======  ==================================
 
 In the worst run at slow_cold a residual of about -352 uV from mismatch
 gives -72 dB, so psr_stretch at 3.14 sigma of the residual (the figure
 that the worst of 30 samples needs) requires a sigma of at most 112 uV.
-The sources above add to 189 uV before and 178 uV as built, and the psr
-row's 30 samples read 152 to 160 uV before and 146 to 149 uV as built,
+The sources above add to 189 uV as built and 178 uV in the trial, and the
+psr row's 30 samples read 152 to 160 uV as built and 146 to 149 uV in the
+trial,
 so the table's areas hold some margin. The preamplifier pair alone
 exceeds 112 uV, so no other source can hold the row, and both the pair
 and the loads are in the drawn core. loopgm's gate sources (four 5/20
-pfet_01v8 in series, matched to gatecm's CMC diode units) are now its
-largest term.
+pfet_01v8 in series, matched to gatecm's CMC diode units) were its
+largest term in the trial.
 
 7. Real-number model
 ====================

@@ -249,20 +249,20 @@ preamplifier's pair. Its input pair and its fold mirrors gave about
 0.38 mV each (offset budget, datasheet section 6.1). A pair of 160/20
 (four times the area) halved the pair's term, but its deeper weak
 inversion raised gm, and the crossover at tt went from 123.3 to 132.9 Hz
-(+7.8%). The pair is now 80/40 as two units of 80/20 in series, which
-keeps W/L at 2, and every fold diode and sink is eight 8/20 units in
-series (four times the area at the same W/L). The crossover is 125.4 Hz
-(+1.7%) and the phase margin 82.1 degrees (88.3 before) at tt, +1%,
-because the fold mirrors' gate capacitance lowers their pole.
+(+7.8%). A pair of two 80/20 units in series, which keeps W/L at 2, with
+every fold diode and sink as eight 8/20 units in series, lowered loopgm's
+offset sigma from 0.62 to 0.45 mV and the residual sigma over the psr
+row's samples from 152 to 160 uV to 146 to 149 uV (schematic). The
+crossover rose 1.7% and the phase margin fell from 88.3 to 82.1 degrees
+at tt, because the fold mirrors' gate capacitance lowers their pole.
 
-Over the psr row's 30 samples loopgm's offset sigma fell from 0.62 to
-0.45 mV and the residual sigma from 152 to 160 uV to 146 to 149 uV. The
-worst sample still moved from -72.71 to -70.99 dB at slow_cold, so
-psr_stretch is now missed on the schematic. The new devices changed every
-later draw, and the new worst die (sample 2) has -302 uV from the
-preamplifier pair, which the old loopgm draw had partly cancelled. The
-gate sources (0.30 mV in that sample) are now loopgm's largest term, and
-the preamplifier pair holds the row (datasheet section 6.1).
+That version was not kept. Its eight-high stacks float while the supply
+ramps (3.7), and one start-up run at sf, 85 C, 1.98 V, low RC took 606 s
+against 14 s, while start-up at slow_cold rose from 6.9 to 8.8 ms worst
+(core extracted). The residual's sigma would have fallen 4%, about
+0.3 dB of psr at 3.14 sigma, and the new draws even gave a worse worst
+sample (-70.99 against -72.71 dB at slow_cold), so loopgm keeps its
+earlier units.
 
 4. Bias
 =======
@@ -1008,6 +1008,57 @@ One fault in the model's gate update was found on the way. gatecm's pull
 on the gate mean was taken from the present step's VBR, which added dt G/C
 (8e-4) of every VBR step to the gates, more than the supply share itself.
 The pull now uses the last step's VBR.
+
+8.5 Model feedthrough at the cancelled term
+-------------------------------------------
+
+With the drain MIMs of 10.1 the transistors' supply rejection at 1% with
+mismatch off is -90 to -102 dB, what is left of a triode term of about
+1.7e-4 of the ripple at the input after the gates' drain share has taken
+out almost as much. A model within 3 dB of that has to hold each of the
+two terms within a few per cent. The attempts are listed below, each
+against the psr bench at the three corners (`signoff sim` of the model
+bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Model
+     - Netlist
+     - Error, tt / slow_cold / fast_hot (dB)
+   * - In-phase gate shares of the gates bench, as before
+     - schematic
+     - 8.3 at tt
+   * - With the gain stage's own response to VDD (-124 dB at the input)
+     - schematic
+     - 8.0 at tt
+   * - With the gates' quadrature ripple as a current from VDD into the
+       gate capacitance, taken from the gates bench
+     - schematic
+     - 3.06 / 2.83 / 2.19
+   * - The same after loopgm's units grew (3.9)
+     - extracted
+     - 4.28 / 5.41 / 1.88
+   * - Gates bench with the preamplifier's output common-mode ripple on
+       loopgm's inputs and the channel's wire loads, so that its gate
+       shares equal the channel's within 0.1%
+     - extracted
+     - 3.56 / 3.78 / 1.72
+   * - k of each side, linear in the overdrive (0.65 and 0.87 at tt),
+       not kept
+     - extracted
+     - 3.03 / 4.37 / 0.92
+
+The quadrature part had been left out because the gates bench took only
+the in-phase share, and it is now the larger part of the residual (at
+tt, +1%, 4.9e-6 in phase and 1.1e-5 in quadrature at the input, on the
+schematic). The
+gates bench without the channel's wire loads read the quadrature 16% low,
+because the bias nets' loads carry part of VDD's ripple into loopgm and
+gatecm. What is left is the pair law, fitted with one k from the weak
+side, which sets the triode term to about 5%. The row model_feedthrough
+is listed in signoff/pending with its best figure.
 
 9. Datasheet curves
 ===================

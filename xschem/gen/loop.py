@@ -35,14 +35,14 @@ loopgm = dict(
       d('M2', P, 2, 20, 1, 'tail', 'IBN', 'VDD', 'VDD', 'second string, four units against mismatch', 2, 'tail_stack_b', 'series unit'),
     ]),
     dict(title='==== input pair ====', devs=[
-      d('M3', PL, 80, 20, 8, 'fold_a', 'INP', 'tail', 'tail', '80/40 as two in series, WL 3200 against offset', 2, 'pair_a_stack', 'series unit, W/L 2 as before keeps gm and the crossover'),
-      d('M4', PL, 80, 20, 8, 'fold_b', 'INN', 'tail', 'tail', '80/40 as two in series, WL 3200 against offset', 2, 'pair_b_stack', 'series unit, W/L 2 as before keeps gm and the crossover'),
+      d('M3', PL, 40, 20, 4, 'fold_a', 'INP', 'tail', 'tail', 'large WL for offset, deep weak inversion'),
+      d('M4', PL, 40, 20, 4, 'fold_b', 'INN', 'tail', 'tail', 'large WL for offset, deep weak inversion'),
     ]),
     dict(title='==== fold into gates ====', devs=[
-      d('M5', N, 8, 20, 1, 'fold_a', 'fold_a', 'VSS', 'VSS', 'diode, eight in series as the sink', 8, 'fold_a_stack', 'series element, 8/160 in all, area against offset'),
-      d('M6', N, 8, 20, 1, 'GA', 'fold_a', 'VSS', 'VSS', '8/160 as eight in series, gate resistance and offset', 8, 'sink_a_stack', 'series element, 8/160 in all, area against offset'),
-      d('M7', N, 8, 20, 1, 'fold_b', 'fold_b', 'VSS', 'VSS', 'diode, eight in series as the sink', 8, 'fold_b_stack', 'series element, 8/160 in all, area against offset'),
-      d('M8', N, 8, 20, 1, 'GB', 'fold_b', 'VSS', 'VSS', '8/160 as eight in series, gate resistance and offset', 8, 'sink_b_stack', 'series element, 8/160 in all, area against offset'),
+      d('M5', N, 4, 20, 1, 'fold_a', 'fold_a', 'VSS', 'VSS', 'diode, four in series as the sink', 4, 'fold_a_stack', 'series element, L 80 in all'),
+      d('M6', N, 4, 20, 1, 'GA', 'fold_a', 'VSS', 'VSS', 'L 80 as four in series, gate resistance', 4, 'sink_a_stack', 'series element, L 80 in all'),
+      d('M7', N, 4, 20, 1, 'fold_b', 'fold_b', 'VSS', 'VSS', 'diode, four in series as the sink', 4, 'fold_b_stack', 'series element, L 80 in all'),
+      d('M8', N, 4, 20, 1, 'GB', 'fold_b', 'VSS', 'VSS', 'L 80 as four in series, gate resistance', 4, 'sink_b_stack', 'series element, L 80 in all'),
     ]),
     dict(title='==== common-mode sources ====', devs=[
       d('M9', P, 5, 20, 1, 'GA', 'CMC', 'VDD', 'VDD', 'copies one CMC diode unit, L 80 in series', 4, 'source_a_stack', 'series element, L 80 in all'),
