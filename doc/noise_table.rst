@@ -7,7 +7,7 @@
 
 The channel's input noise is the rms density over the 21.5 to 22.5 kHz
 band of a .noise run of the whole channel, divided by the gain from the
-bridge's differential output to VOUT at 22 kHz, 204.82 (46.23 dB). Every
+bridge's differential output to VOUT at 22 kHz, 204.86 (46.23 dB). Every
 noise source is referred to the input in the same way, and the sources
 are added in power by block. The core is simulated from its extracted
 layout, and its devices are assigned to blocks by model and gate net.
@@ -16,7 +16,7 @@ mismatch.
 
 Supply noise is assumed white at 10 uV/rtHz on VDD and VBR together. It
 reaches the input through the supply rejection at 22 kHz of the worst of
-30 mismatch samples at each of +1% and -1% imbalance, -74.93 dB (sample
+30 mismatch samples at each of +1% and -1% imbalance, -74.22 dB (sample
 7 at +1%), in the same corner, supply and temperature.
 
 The contribution of each block is given in the following table.
@@ -34,36 +34,36 @@ The contribution of each block is given in the following table.
      - 0.31
      - 0.1
    * - Preamplifier pair
-     - 6.57
+     - 6.58
      - 29.7
    * - Preamplifier loads
-     - 2.63
+     - 2.64
      - 4.8
    * - Preamplifier tail
      - 0.00
      - 0.0
    * - Gain stage (gainamp, gainreplica, gainfb)
      - 8.59
-     - 50.7
+     - 50.5
    * - Balance loop (loopgm, gatecm)
-     - 0.79
-     - 0.4
+     - 0.69
+     - 0.3
    * - Bias
-     - 1.01
+     - 1.00
      - 0.7
    * - Core dummy devices
      - 0.00
      - 0.0
-   * - Supply, 10 uV/rtHz at -74.93 dB (worst mismatch sample)
-     - 1.79
-     - 2.2
+   * - Supply, 10 uV/rtHz at -74.22 dB (worst mismatch sample)
+     - 1.94
+     - 2.6
    * - Total
-     - 12.06
+     - 12.08
      - 100.0
 
 The largest contributor is the gain stage (gainamp, gainreplica,
-gainfb), with 50.7% of the noise power. Without the supply the total is
-11.93 nV/rtHz, which is the noise bench's vn_nv. The bridge row is
+gainfb), with 50.5% of the noise power. Without the supply the total is
+11.92 nV/rtHz, which is the noise bench's vn_nv. The bridge row is
 within 1% of the thermal noise of the 1 kohm gauges at 300 K, 4.075
 nV/rtHz at this imbalance. The bias row holds the bench's 10 Mohm
 reference resistor at IBIAS as well. The core's 12 dummy devices, with
