@@ -191,10 +191,21 @@ test: setup netlist layout test-measure noise-check signoff
 test-measure:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, so that the long runs of one fill
+# the cores that the other's last runs leave idle. Each log is printed
+# whole once all have ended.
 signoff: netlist layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    cat build/signoff/$$name.log; echo; \
+	    test "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 clean:

@@ -1037,18 +1037,24 @@ bench).
        gate capacitance, taken from the gates bench
      - schematic
      - 3.06 / 2.83 / 2.19
-   * - The same after loopgm's units grew (3.9)
+   * - The same with loopgm's trial units (3.9)
      - extracted
      - 4.28 / 5.41 / 1.88
    * - Gates bench with the preamplifier's output common-mode ripple on
        loopgm's inputs and the channel's wire loads, so that its gate
-       shares equal the channel's within 0.1%
+       shares equal the channel's within 0.1%, loopgm's trial units
      - extracted
      - 3.56 / 3.78 / 1.72
    * - k of each side, linear in the overdrive (0.65 and 0.87 at tt),
-       not kept
+       loopgm's trial units, not kept
      - extracted
      - 3.03 / 4.37 / 0.92
+   * - As built: the gates bench of the fifth line, loopgm's own units
+     - extracted
+     - 4.04 / 7.74 / 1.68
+   * - As built with k linear in the overdrive, not kept
+     - extracted
+     - 3.30 / 7.67 / not run
 
 The quadrature part had been left out because the gates bench took only
 the in-phase share, and it is now the larger part of the residual (at
