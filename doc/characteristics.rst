@@ -31,23 +31,23 @@
      - extracted
    * - THD
      - 2 mV peak, harmonics 2 to 5
-     - -83.5
-     - -83.5
-     - -75.6
+     - -83.6
+     - -83.6
+     - -75.7
      - dBc
      - ≤ -60
      - extracted
    * - THD with mismatch
      - 2 mV peak, 30 samples per corner
-     - -84.7
+     - -84.2
      - n/a
-     - -72.0
+     - -72.1
      - dBc
      - ≤ -60
      - extracted
    * - THD with mismatch, 1.62 V
      - fast_hot at 1.62 V, 30 samples
-     - -80.1
+     - -79.7
      - n/a
      - -74.4
      - dBc
@@ -63,9 +63,9 @@
      - extracted
    * - THD into the sampling capacitor
      - as above, harmonics 2 and 3
-     - -80.4
-     - -80.4
-     - -72.5
+     - -80.6
+     - -80.6
+     - -72.6
      - dBc
      - ≤ -60
      - extracted
@@ -87,17 +87,17 @@
      - extracted
    * - Supply rejection, mismatch off
      - VDD and VBR together, 22 kHz, ±1%
-     - -79.6
-     - -77.1
-     - -76.1
+     - -101
+     - -95.7
+     - -90.3
      - dB
      - ≤ -72
      - extracted
    * - Supply rejection with mismatch
      - as above, 30 samples per corner
-     - -104
+     - -105
      - n/a
-     - -67.7
+     - -73.4
      - dB
      - ≤ -64
      - extracted
@@ -111,25 +111,25 @@
      - bench
    * - Rejection against the plain bridge
      - worst from 20 Hz to 50 kHz, ±1%, mismatch off
-     - -15.1
+     - -16.2
+     - -14.7
      - -13.7
-     - -12.7
      - dB
      - ≤ 0
      - extracted
    * - Balance loop crossover
      - ±1%
-     - 87.1
-     - 121
-     - 151
+     - 84.6
+     - 118
+     - 147
      - Hz
      - ≤ 200
      - extracted
    * - Balance loop crossover, ff cold
      - -20 C, 1.62 and 1.98 V, low RC
-     - 120
+     - 117
      - n/a
-     - 160
+     - 154
      - Hz
      - ≤ 200
      - extracted
@@ -137,15 +137,15 @@
      - ±1%
      - 88.1
      - 88.4
-     - 88.9
+     - 88.8
      - deg
      - ≥ 60
      - extracted
    * - Gain stage and gate CM loop margin
      - least of the two loops
-     - 80.1
-     - 80.4
-     - 80.4
+     - 80.2
+     - 80.6
+     - 80.6
      - deg
      - ≥ 60
      - extracted
@@ -159,39 +159,39 @@
      - extracted
    * - Start-up time
      - 10 us and 1 ms supply ramps, output within 5 mV
-     - 5.07
-     - 5.95
-     - 6.94
+     - 5.14
+     - 6.01
+     - 7.03
      - ms
      - ≤ 10
      - extracted
    * - Start-up time, part imbalance
      - 0, ±0.3%, ±0.5%, both ramps
-     - 0.00986
-     - 4.06
-     - 5.71
+     - 0.235
+     - 4.13
+     - 5.58
      - ms
      - ≤ 10
      - extracted
    * - Bias settling
      - within 5% after the supply ramp
-     - 9.84
+     - 7.47
      - 282
-     - 686
+     - 689
      - us
      - ≤ 1000
      - extracted
    * - Gain error after overload
      - 10 ms after 5 ms of 20 mV peak, -1%
-     - 0.000121
-     - 0.000186
-     - 0.000967
+     - 0.000981
+     - 0.00111
+     - 0.00122
      - dB
      - ≤ 0.5
      - extracted
    * - Balance after overload
      - residual back within 5 mV at VOUT, -1%
-     - 1.64
+     - 2.18
      - 2.36
      - 2.36
      - ms
@@ -201,15 +201,15 @@
      - 5% of VBR up and down, VOUT within 5 mV, -1%
      - 0
      - 0
-     - 0
+     - 0.433
      - ms
      - ≤ 10
      - extracted
    * - Settling after IBIAS returns
      - IBIAS at zero for 5 ms, VOUT within 5 mV, -1%
-     - 5.11
-     - 5.84
-     - 6.79
+     - 5.13
+     - 5.82
+     - 6.73
      - ms
      - ≤ 10
      - extracted
@@ -231,25 +231,25 @@
      - model
    * - Model loop crossover
      - +1%, block runs of the corner
-     - 90.2
-     - 123
-     - 151
+     - 87.6
+     - 120
+     - 147
      - Hz
      - ≤ 200
      - model
    * - Model crossover error
      - against the loop bench, +1%
-     - 1.34
-     - 2.15
-     - 3.51
+     - 1.40
+     - 2.22
+     - 3.61
      - %
      - ≤ 10
      - model
    * - Model feedthrough error
      - against psr with mismatch off, ±1%
-     - 0.128
-     - 0.128
-     - 0.388
+     - 1.68
+     - 4.04
+     - 7.74
      - dB
      - ≤ 3
      - model

@@ -151,8 +151,10 @@ residuals.
 2. Triode drain dependence. The balance equalises the large-signal
    resistances of MPA and MPB, but ripple sees their small-signal
    resistances. At 1% imbalance the weak device is in moderate inversion,
-   and this term is the largest without mismatch (1.75e-4 of the ripple
-   at the input at tt, from the model's core run).
+   and with Vsg held this term is 1.75e-4 of the ripple at the input at
+   tt (the model's core run). The six holding units on each drain make
+   the gate follow part of the device's Vsd ripple, which cancels all but
+   a few per cent of it.
 3. Finite loop gain. The gate leakage of loopgm leaves a DC loop gain of
    42 to 46 dB, so 0.5 to 0.8% of the imbalance stays on the bridge.
 4. Paths around the bridge. The gate ripple that the MIMs do not hold, the
@@ -161,8 +163,13 @@ residuals.
 
 Without the channel, the same bridge passes -52 dB of its supply at 1%
 imbalance. At 22 kHz, with the balancing and mismatch off, the channel
-reaches -76 to -80 dB. With 30 mismatch samples per corner the worst
-sample is the figure in section 4.
+reaches -90.3 to -101.0 dB at the three corners and -86.9 dB at worst over
+the 27 crossings (core extracted), where the triode term alone would
+leave -75 to -78 dB. With 30 mismatch samples per corner the worst
+sample is the figure in section 4. A route that brings 50 fF more from
+one gate or both to VSS moves the worst sample at slow_cold to -70.6 dB
+(row psr_gates_load), and the drawn core holds 8.5 fF from GA and 7.4 fF
+from GB to VSS.
 
 Below the carrier the loop holds the bridge balanced against ripple as
 well, and VG_CM follows VBR, so the channel passes less supply ripple than

@@ -10,7 +10,8 @@ plan, follows in section 2, the review of the core layout plan in section
 3 and that of the first channel in section 4. Figures in sections 1 and 2
 are from the schematic with estimated wire loads, as first run. Section 5
 gives the crossings, section 6 the review of the extracted channel's
-gain path and section 7 that of its balance loop.
+gain path, section 7 that of its balance loop and section 8 that of
+its supply rejection.
 
 1. Findings on the plan
 =======================
@@ -984,15 +985,137 @@ resistors low and capacitors high.
      - 6.7
      - 87.9
 
-8. Not yet run
+8. Review of the extracted channel: supply rejection
+====================================================
+
+The supply rejection was taken up with the findings of section 5 on the
+balanced figure, the gates' routes and the core's capacitors, and with
+finding 5 of section 6 on the offset budget. Figures are from the
+extracted core with the other blocks from their schematics, from
+`make test` on a clean clone unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - psr with mismatch off -77.9 dB at tt and -71.8 dB at fs, -20 C,
+       1.98 V, res high, cap low, set by a term that 50 fF from each gate
+       to VSS nulled, while the gates' routes had no estimate.
+     - Major
+     - The term is the pair's triode dependence of Rds on Vsd (1.75e-4
+       of the ripple at the input at tt). Six of each gate's sixteen MIM
+       units go to the device's drain, so the gate follows part of its
+       own Vsd ripple (design notes, 10.1). GA and GB routes of 350 um
+       over a metal2 VBR shield are estimated in top_wires (100 fF to
+       VBR and 2 fF to VSS each).
+     - Row psr_balanced at most -84 dB; rows psr_gate_load and
+       psr_gates_load (50 fF more on GA, and on both, 30 samples at
+       slow_cold, ±1 %); psr without mismatch at every crossing
+       (`make crossings`, table below).
+     - Met: -90.3 to -101.0 dB at the three corners, -86.9 dB worst over
+       the 27 crossings; -72.3 and -70.6 dB with the added 50 fF.
+   * - 2
+     - The two MIM arrays sat side by side, so a gradient in the MIM
+       split the two integrators and the gate-ripple term.
+     - Minor
+     - One array of 32 units inside the dummy ring, rows GA, GB, GB, GA,
+       each of the four groups point-symmetric about the centre; drain
+       Kelvin straps from BRA and BRB (design notes, 6.13 and 6.14).
+     - signoff/huab_core.toml (DRC, LVS, extraction); fault
+       gb_over_vss.
+     - Met: DRC clean, LVS match. Extracted, GA holds 21.48 pF and GB
+       21.43 pF (0.26 % apart) with drain shares 0.372 and 0.373, and
+       8.5 and 7.4 fF to VSS. The planted fault still fails
+       psr_balanced (-65.8 dB at tt, +1 %, on a patched copy).
+   * - 3
+     - INP and INN carry 0.86 to 0.9 pF against a budget of 0.3 pF.
+     - Minor
+     - None. The extracted 0.915 pF of INP is 381 fF to its own drain
+       (OUTN), 381 fF to the tail, 94 fF to VDD, 17 fF to VSS and 17 fF
+       to INN, nearly all inside the input devices' 72 fingers of
+       69.5 um. INP and INN agree within 0.3 %. Even with the drain part
+       Miller-multiplied by the preamplifier's gain (about 3.8 pF in
+       all), the bridge's 500 ohm puts the pole near 80 MHz, so the
+       budget was set tighter than anything it protects, and the
+       drawing stands. OUTP and OUTN carry 0.88 pF against 0.2 pF for
+       the same reason, and the preamplifier's measured pole (6.3 MHz
+       at tt) already holds it.
+     - Extracted netlist of `signoff run signoff/huab_core.toml`.
+     - Budget withdrawn; figures as stated.
+   * - 4
+     - The source straps' resistance was counted by hand (0.13 ohm).
+     - Minor
+     - `make straps` extracts the core with resistance and solves the
+       strap network at 0.9 mA per branch (design notes, 6.16).
+     - `make straps`, outside CI.
+     - R_s is 0.483 and 0.482 ohm, against a 0.25 ohm budget, mostly the
+       diffusion contacts. With 0.48 ohm in series with each source the
+       schematic's psr without mismatch moves from -98.2, -99.4 and
+       -94.6 dB to -95.0, -94.6 and -95.0 dB, so the budget no longer
+       binds. The drain collectors read 0.44 ohm to their middle and
+       1.40 ohm to the BRA and BRB ports.
+   * - 5
+     - psr_stretch read -68.2 dB and the offset budget was judged on one
+       worst sample.
+     - Minor
+     - `make offset-budget` gives the share of each source in the worst
+       sample at each corner with mismatch on in one source at a time,
+       and the datasheet (section 6.1) the kit's Pelgrom coefficients and
+       the areas that -72 dB at 3.14 sigma would take. A loopgm with
+       four times the area lowered the residual's sigma by 4 % and was
+       not kept (design notes, 3.9).
+     - Stretch rows psr_stretch and psr_residual_sigma (the residual's
+       sigma at each corner, at most 112 uV).
+     - psr_stretch met: -73.4 dB worst of 30 samples at slow_cold.
+       Residual sigma 130 to 132 uV, above the 112 uV that the stretch
+       row needs at 3.14 sigma. The preamplifier pair alone would need
+       5.3 times its area.
+   * - 6
+     - The model's supply feedthrough no longer follows the transistors
+       once the triode term is cancelled.
+     - Minor
+     - The gates' quadrature ripple as a current into the gate
+       capacitance, the gain stage's supply path, and a gates bench with
+       the channel's loads (design notes, 8.5).
+     - Row model_feedthrough (at most 3 dB).
+     - Not met: 4.04, 7.74 and 1.68 dB at tt, slow_cold and fast_hot,
+       listed in signoff/pending after six attempts.
+   * - 7
+     - Found here: THD over the first ten carrier periods after 0.3 ms
+       reads 2 to 7 dB lower than over the last twenty periods up to
+       1.4 ms, on the same runs, so THD is still rising at the end of
+       the thd bench's run.
+     - Open
+     - Not taken up.
+     - A longer run of the thd bench, outside CI.
+     - Open: see section 9.
+
+psr with mismatch off at every crossing, from `make crossings` (first
+command, extracted core), is listed below with the worst of 30 samples at
+the fs and sf crossings (second command).
+
+CROSSING_TABLE
+
+9. Not yet run
 ==============
 
 The crossings of section 5 were run on the schematic, before the changes
-of sections 6 and 7. Since then THD with 30 samples at the fs and sf
-crossings, and the loop (with 30 samples), start-up at ±0.3 %, gain,
-stability, bias loops and the swept rejection at all 27 crossings, have
-been run again; noise, power, function and bias start-up at the
-crossings have not. Source-strap resistance was counted by hand, since
-extraction is capacitance only. The balanced rejection's dependence on
-gate parasitics and the MIM arrays' common centroid (section 5) are not
-taken up here.
+of sections 6 to 8. Since then THD with 30 samples at the fs and sf
+crossings, the loop with 30 samples, start-up at ±0.3 %, gain,
+stability, bias loops and the swept rejection at all 27 crossings were
+run with the core of section 7, and psr (without mismatch at every
+crossing, with 30 samples at the fs and sf crossings) with the core of
+section 8. The loop, start-up, THD and swept-rejection tables at the
+crossings were not run again with the drain units and the new array;
+the rows at the three corners and in signoff/huab_crossings.toml were.
+Noise, power, function and bias start-up at the crossings have not been
+run since section 5. The thd bench's figure is taken before THD has
+settled (section 8, item 7), and a longer run has not been made part of
+the row.

@@ -5,6 +5,7 @@
 # VALUES_CSV is spec/values.csv of `signoff run signoff/huab.toml`.
 
 package require Tcl 8.6
+package require csv
 
 namespace eval characteristics {
     # row  parameter  conditions  limit  source
@@ -57,7 +58,10 @@ proc characteristics::read_values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        # A statistic row's where holds a comma, so it comes quoted.
+        if {[catch {csv::split $line} fields]} {
+            error "$path line $number is not CSV: $fields"
+        }
         if {[llength $fields] != 5} {
             error "$path line $number has [llength $fields] fields, not 5"
         }

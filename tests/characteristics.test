@@ -42,6 +42,16 @@ test read_values-1 {rows in file order} -body {
     dict get [characteristics::read_values $path] gain
 } -result {{tt 46.1 dB} {fast_hot 46.7 dB}}
 
+test read_values-4 {a quoted where with a comma is one field} -body {
+    set path [write_file quoted.csv "row,where,value,unit,netlist\nsigma,\"tt imbalance=0.01, sigma of 30 samples\",131.5,uV,schematic\n"]
+    dict get [characteristics::read_values $path] sigma
+} -result {{{tt imbalance=0.01, sigma of 30 samples} 131.5 uV}}
+
+test read_values-5 {a line with a field too many fails} -body {
+    set path [write_file extra.csv "row,where,value,unit,netlist\ngain,tt,46.1,dB,schematic,x\n"]
+    characteristics::read_values $path
+} -returnCodes error -match glob -result {*has 6 fields, not 5}
+
 test read_values-2 {a garbled value fails} -body {
     set path [write_file garbled.csv "row,where,value,unit,netlist\ngain,tt,4x6,dB,schematic\n"]
     characteristics::read_values $path
