@@ -517,6 +517,29 @@ sign-off writes the header's parameters a second time at the end of the
 deck. Every MC_MM_SWITCH line of the copy is now replaced, and the copy
 must equal a run with every cell switched off locally.
 
+5.10 Carrier fits with too few time points
+------------------------------------------
+
+With the drain units of 10.1 and the loopgm trial of 3.9, the recovery
+bench's run at slow_cold left only six time points in a two-period window after the overload, and
+the sine fit refused it, so all five recovery rows went unmeasured there.
+A pulse source of 10 us period on a resistor of its own now places time
+points at least every 5 us from carrier_on, which keeps the carrier-free
+first 50 ms at ngspice's own steps. In the clean-clone run the rows at
+slow_cold read 0.0012 dB, 2.2 ms and 6.7 ms for the gain, balance and
+bias restart.
+
+5.11 THD window while the output still drifts
+---------------------------------------------
+
+THD from the first ten carrier periods after 0.3 ms read 2 to 7 dB lower
+than from the thd bench's window (the last twenty periods up to 1.4 ms),
+which looked like THD rising with time. A 6 ms run at fast_hot without
+mismatch settles to -77.16 dBc in ten-period windows after about 5 ms
+and -77.14 dBc over its last twenty periods, against -75.67 dBc from the
+bench's window. The output's slow drift in the bench's window leaks into
+the harmonics, so the bench reads high, and it is kept.
+
 6. Core layout
 ==============
 

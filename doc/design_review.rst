@@ -1089,13 +1089,17 @@ extracted core with the other blocks from their schematics, from
        listed in signoff/pending after six attempts.
    * - 7
      - Found here: THD over the first ten carrier periods after 0.3 ms
-       reads 2 to 7 dB lower than over the last twenty periods up to
-       1.4 ms, on the same runs, so THD is still rising at the end of
-       the thd bench's run.
-     - Open
-     - Not taken up.
-     - A longer run of the thd bench, outside CI.
-     - Open: see section 9.
+       reads 2 to 7 dB lower than the thd bench's window (the last twenty
+       periods up to 1.4 ms) on the same runs, so the output is still
+       moving in that window.
+     - Minor
+     - None needed. A 6 ms run of the thd bench at fast_hot without
+       mismatch settles to -77.16 dBc in ten-period windows after about
+       5 ms and reads -77.14 dBc over its last twenty periods, while the
+       bench's own window gives -75.67 dBc. The slow drift leaks into
+       the harmonics, so the bench's figure is the pessimistic one.
+     - The 6 ms run, outside CI, at one corner without mismatch.
+     - Checked at fast_hot only.
 
 psr with mismatch off at every crossing, from `make crossings` (first
 command, extracted core), is listed below with the worst of 30 samples at
@@ -1116,6 +1120,5 @@ section 8. The loop, start-up, THD and swept-rejection tables at the
 crossings were not run again with the drain units and the new array;
 the rows at the three corners and in signoff/huab_crossings.toml were.
 Noise, power, function and bias start-up at the crossings have not been
-run since section 5. The thd bench's figure is taken before THD has
-settled (section 8, item 7), and a longer run has not been made part of
-the row.
+run since section 5. The thd bench's window was checked against a 6 ms
+run at fast_hot without mismatch only (section 8, item 7).
