@@ -1103,9 +1103,127 @@ extracted core with the other blocks from their schematics, from
 
 psr with mismatch off at every crossing, from `make crossings` (first
 command, extracted core), is listed below with the worst of 30 samples at
-the fs and sf crossings (second command).
+both imbalance signs and the residual's sigma at the fs and sf crossings
+(second command). The worst sample over those crossings is -72.8 dB (fs,
+-20 C, 1.62 V, +1 %), and with 50 fF more on GA, or on both gates, the
+worst are -70.8 and -69.7 dB (sf, -20 C, 1.62 V).
 
-CROSSING_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Without mismatch (dB)
+     - 30 samples, worst (dB)
+     - Residual sigma (uV)
+   * - ss_cold_high_supply_low_rc
+     - -92.4
+     - not run
+     - not run
+   * - ss_cold_high_supply
+     - -99.3
+     - not run
+     - not run
+   * - ss_cold_low_rc
+     - -89.3
+     - not run
+     - not run
+   * - ss_hot_low_supply
+     - -101.6
+     - not run
+     - not run
+   * - ss_hot_low_supply_low_rc
+     - -92.3
+     - not run
+     - not run
+   * - ff_hot_low_supply
+     - -89.2
+     - not run
+     - not run
+   * - ff_hot_low_supply_high_rc
+     - -93.1
+     - not run
+     - not run
+   * - ff_hot_high_rc
+     - -95.7
+     - not run
+     - not run
+   * - ff_cold_high_supply_low_rc
+     - -87.8
+     - not run
+     - not run
+   * - ff_cold_high_supply
+     - -92.4
+     - not run
+     - not run
+   * - tt_low_rc
+     - -91.2
+     - not run
+     - not run
+   * - tt_high_rc
+     - -99.8
+     - not run
+     - not run
+   * - fs_cold_low_supply
+     - -90.5
+     - -72.8
+     - 131
+   * - fs_hot_high_supply
+     - -93.8
+     - -75.2
+     - 132
+   * - fs_hot_low_supply
+     - -91.0
+     - -73.2
+     - 132
+   * - fs_hot_low_supply_high_rc
+     - -97.1
+     - -73.6
+     - 131
+   * - fs_cold_high_supply
+     - -92.2
+     - -74.8
+     - 131
+   * - sf_cold_low_supply
+     - -91.0
+     - -73.0
+     - 131
+   * - sf_hot_high_supply
+     - -98.9
+     - -75.8
+     - 132
+   * - sf_hot_low_supply
+     - -96.7
+     - -73.6
+     - 132
+   * - sf_cold_high_supply
+     - -97.3
+     - -75.1
+     - 130
+   * - fs_cold_low_supply_res_high
+     - -93.5
+     - -73.1
+     - 130
+   * - fs_cold_high_supply_res_high
+     - -95.5
+     - -75.2
+     - 130
+   * - ff_cold_low_supply_low_rc
+     - -86.9
+     - not run
+     - not run
+   * - sf_hot_high_supply_low_rc
+     - -93.5
+     - -75.2
+     - 133
+   * - ss_hot_high_supply
+     - -99.2
+     - not run
+     - not run
+   * - ss_cold_low_supply_res_low
+     - -90.8
+     - not run
+     - not run
 
 9. Not yet run
 ==============
