@@ -3,6 +3,7 @@
 # ============================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spice_lines.tcl]
 
 namespace eval straps {
     namespace export read_subckt read_ports read_rnodes net_of fingers plates \
@@ -36,14 +37,7 @@ proc straps::read_file {path} {
 # Resistors and devices of one subckt, with continuation lines joined
 proc straps::read_subckt {path name} {
     variable number
-    set lines {}
-    foreach line [split [read_file $path] \n] {
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice::logical_lines [read_file $path]]
 
     set inside 0
     set found 0

@@ -3,6 +3,7 @@
 # ============================================================================
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
 
 namespace eval noise_budget {
     namespace export read_figures read_log_figures read_subckt classify_core \
@@ -180,14 +181,7 @@ proc noise_budget::run_command {folder bench corner {mismatch_rows 0}} {
 # Devices of one subckt as a dict from the upper-case instance name to
 # {model MODEL nodes NODES}. Continuation lines are joined first.
 proc noise_budget::read_subckt {path name} {
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice::logical_lines [read_text $path]]
     set inside 0
     set found 0
     set devices [dict create]
