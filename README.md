@@ -109,8 +109,9 @@ start-up at 0.3 % imbalance at sf, 85 C, 1.98 V with low RC and at ss,
 10). doc/design_review.rst gives the figures at the crossings of the
 supply, temperature, process and passive ranges.
 
-A clean clone's `.ci/run` takes 35 minutes on 8 cores (2093 s, empty
-HOME), which is over the 30 minutes aimed at. The three configurations
+A clean clone's `.ci/run` takes 31 minutes on 8 cores (1841 s, empty
+HOME, the last of two runs; the first took 2093 s), which is over the 30
+minutes aimed at. The three configurations
 run side by side. Most of the time is the mismatch samples of the supply
 rejection and THD rows (about 300 runs at the three corners) and the
 crossing rows with mismatch (about 170 runs).
