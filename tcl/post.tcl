@@ -397,6 +397,48 @@ proc carrier_gain {times vout vin from to} {
 }
 
 # ----------------------------------------------------------------------------
+# Supply outage
+# ----------------------------------------------------------------------------
+# Event times of benches/outage.sp.
+set outage_events {
+    outage_from  12e-3
+    outage_low   12.01e-3
+    return_from  12.11e-3
+    stop         42.11e-3
+}
+
+# VOUT within 5 mV of its final value, counted from the start of the
+# supply's return. The channel must be running before the outage, and the
+# supply must read full, then zero, then full again, or the record fails.
+proc post_outage {folder} {
+    set events $::outage_events
+    set data [measure::read_data [file join $folder outage.out] \
+        {vout vcm vin preamp_cm supply gate_a gate_b boost_n pdn}]
+    set times [dict get $data scale]
+    set return_from [dict get $events return_from]
+    if {[lindex $times end] < [dict get $events stop] - 1e-9} {
+        error "the data ends at [lindex $times end] s, before the bench's last event window"
+    }
+
+    set supply [dict get $data supply]
+    set outage_from [dict get $events outage_from]
+    set before [measure::mean $times $supply [expr {$outage_from - 1e-3}] $outage_from]
+    set low [measure::mean $times $supply [dict get $events outage_low] $return_from]
+    set after [measure::mean $times $supply [expr {[dict get $events stop] - 1e-3}] [dict get $events stop]]
+    if {$before < 1.5 || $low > 0.01 || abs($after / $before - 1.0) > 0.001} {
+        error "the supply reads $before, $low and $after V before, in and after the outage, not full, zero and full"
+    }
+    set stuck [stuck_names $data $outage_from]
+    if {[llength $stuck] > 0} {
+        error "[join $stuck {, }] outside the running window before the outage"
+    }
+
+    puts [format "boost_n_return_v = %.6g" [measure::value_at $times [dict get $data boost_n] $return_from]]
+    set settle [event_settle $data "the supply's return" $return_from [dict get $events stop]]
+    puts [format "settle_ms = %.6g" [expr {1e3 * $settle}]]
+}
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -406,7 +448,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set folder $env(SIGNOFF_DIR)
     }
     if {$bench eq "" || $folder eq "" || [info commands post_$bench] eq ""} {
-        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability|bias_loops|recovery FOLDER"
+        puts stderr "usage: tclsh post.tcl thd|sampled|function|startup|bias_start|loop|stability|bias_loops|recovery|outage FOLDER"
         exit 2
     }
     if {[catch {post_$bench $folder} message]} {

@@ -621,6 +621,110 @@ test post-recovery-5 {a garbled record fails} -body {
     post_figures recovery $folder
 } -returnCodes error -match glob -result {*not a number*}
 
+# Waveform file as the outage bench writes it. The supply falls from 12 to
+# 12.01 ms, stays at zero to 12.11 ms and returns by 12.12 ms. VOUT then
+# rises from VSS as 0.815 - 0.815 exp(-t / tau) from the return, and
+# BOOST_N holds 0.6 V through the return. An entry of changes sets vin
+# before the outage, the lowest supply or VOUT's final value instead.
+proc outage_file {folder {changes {}}} {
+    set settings [dict merge {tau 1.5e-3 vin 30e-6 lowest 0.0 final 0.815} $changes]
+    set channel [open [file join $folder outage.out] w]
+    puts $channel " time vout vcm vin preamp_cm supply gate_a gate_b boost_n pdn"
+    set final [dict get $settings final]
+    set tau [dict get $settings tau]
+    set lowest [dict get $settings lowest]
+    for {set index 0} {$index <= 8422} {incr index} {
+        set time [expr {5e-6 * $index}]
+        set vin [dict get $settings vin]
+        set boost 1.8
+        if {$time < 12e-3} {
+            set supply 1.8
+            set vout 0.815
+        } elseif {$time < 12.01e-3} {
+            set supply [expr {1.8 - (1.8 - $lowest) * ($time - 12e-3) / 10e-6}]
+            set vout 0.0
+        } elseif {$time < 12.11e-3} {
+            set supply $lowest
+            set vout 0.0
+        } else {
+            set supply [expr {min(1.8, $lowest + (1.8 - $lowest) * ($time - 12.11e-3) / 10e-6)}]
+            set vout [expr {$final - $final * exp(-($time - 12.11e-3) / $tau)}]
+            set vin 30e-6
+        }
+        if {$time >= 12e-3 && $time < 12.2e-3} {
+            set boost 0.6
+        }
+        puts $channel [format " %.12e %.9e 0.81 %.9e 0.557 %.9e 0.7 0.88 %.6f 0.0" $time $vout $vin $supply $boost]
+    }
+    close $channel
+}
+
+# Settling time in ms of 0.815 (1 - exp(-t / tau)) to 5 mV about its mean
+# from 29 to 30 ms after the return, as the outage bench takes it.
+proc outage_answer {tau} {
+    set shortfall [expr {0.815 * $tau * (exp(-29e-3 / $tau) - exp(-30e-3 / $tau)) / 1e-3}]
+    return [format %.3f [expr {1e3 * $tau * log(0.815 / (5e-3 + $shortfall))}]]
+}
+
+test post-outage-1 {settling counted from the supply's return, and BOOST_N there} -body {
+    set folder [makeDirectory outage_run]
+    outage_file $folder
+    set figures [post_figures outage $folder]
+    list [format %.3f [dict get $figures settle_ms]] [format %.3f [dict get $figures boost_n_return_v]]
+} -result [list [outage_answer 1.5e-3] 0.600]
+
+test post-outage-2 {a slower return gives the longer time} -body {
+    set folder [makeDirectory outage_slow]
+    outage_file $folder {tau 3e-3}
+    format %.3f [dict get [post_figures outage $folder] settle_ms]
+} -result [outage_answer 3e-3]
+
+test post-outage-3 {a channel stuck after the return counts as never settled} -body {
+    set folder [makeDirectory outage_stuck]
+    outage_file $folder {final 0.3}
+    format %.3f [dict get [post_figures outage $folder] settle_ms]
+} -result 30.000
+
+test post-outage-4 {a supply that never reaches zero fails} -body {
+    set folder [makeDirectory outage_dip]
+    outage_file $folder {lowest 0.5}
+    post_figures outage $folder
+} -returnCodes error -match glob -result {*not full, zero and full*}
+
+test post-outage-5 {a channel that was not running before the outage fails} -body {
+    set folder [makeDirectory outage_unbalanced]
+    outage_file $folder {vin 5e-3}
+    post_figures outage $folder
+} -returnCodes error -match glob -result {*vin outside the running window before the outage*}
+
+test post-outage-6 {a missing or cut record fails} -body {
+    set missing [catch {post_figures outage [makeDirectory outage_missing]} first]
+    set folder [makeDirectory outage_cut]
+    outage_file $folder
+    set path [file join $folder outage.out]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 0 6000] \n]
+    close $channel
+    set cut [catch {post_figures outage $folder} second]
+    list $missing [string match {*no data file*outage.out} $first] $cut [string match {*before the bench's last event window*} $second]
+} -result {1 1 1 1}
+
+test post-outage-7 {a garbled record fails} -body {
+    set folder [makeDirectory outage_garbled]
+    outage_file $folder
+    set path [file join $folder outage.out]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {" 0.557 " " nan "} $text]
+    close $channel
+    post_figures outage $folder
+} -returnCodes error -match glob -result {*not a number*}
+
 # ----------------------------------------------------------------------------
 # Loop gain
 # ----------------------------------------------------------------------------
