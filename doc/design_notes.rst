@@ -264,6 +264,36 @@ against 14 s, while start-up at slow_cold rose from 6.9 to 8.8 ms worst
 sample (-70.99 against -72.71 dB at slow_cold), so loopgm keeps its
 earlier units.
 
+3.10 Start-up after a short supply outage
+-----------------------------------------
+
+With VDD, VBR and IBIAS at 0 V for 100 us after 12 ms of settled running,
+VOUT took 18.15 ms from the start of the return to settle at slow_cold
+and 10.82 ms at tt (+1 %, 10 us return, outage bench, core extracted).
+Nothing discharged the boost timer's C1. Through M57's drain junction it
+fell only to 0.59 V at slow_cold (0.48 V at tt), so at the return M58
+held PDN low and the pull-down never acted, while the MIMs carried both
+gates back up with VBR. The gates then came down at the gate common-mode
+loop's slew.
+
+gatecm now has a supply-rise reset. C2 (0.5 pF from VDD) lifts the node
+reset as VDD rises, M62 empties C1, and a 5 nA copy of the bias (M59 to
+M61) drains C2 once the bias runs. The collapse leaves reset 0.17 to
+0.2 V below VSS, so on the 1 ms return C1 is emptied with VDD at 0.48 to
+0.64 V, well before the bias starts. At power-up from zero the reset
+ends 0.25 to 0.48 ms after the ramp, and the timer reaches 0.3 V 1.28 ms
+after it at slow_cold against 1.25 ms before. M62 leaks 4.7 pA at
+fast_hot with 1.98 V across it, against the 1.4 nA that charges C1.
+
+A first cut with 1 pF and a 1 nA release held reset for 1.2 to 1.7 ms
+after power-up and delayed the timer to 2.55 ms at slow_cold (1.82 ms
+against 0.86 ms at tt), which moves the boost's fade later (3.8). The
+kept values settle the outage row in 5.11 to 6.87 ms over both signs,
+both return ramps and the three corners. Outside the row, with 10 us at
+0 V, and with a 1 ms collapse followed by a 10 us return, slow_cold and
+tt settle in 5.76 to 6.36 ms at +1 % (the same bench with its event
+times as parameters, outside CI).
+
 4. Bias
 =======
 

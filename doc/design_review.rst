@@ -833,6 +833,13 @@ signoff/huab.toml and signoff/huab_crossings.toml run in `make test`.
        at -20 C, 0.12 V at 85 C) saturates it.
      - The gain bench prints loopgm_pair_sd_v.
      - Checked: 0.18 V least over the 27 crossings (fs, -20 C, 1.62 V).
+   * - 9
+     - After 100 us at 0 V, start-up took 18.15 ms at slow_cold, since C1
+       kept 0.59 V.
+     - Major
+     - A supply-rise reset empties C1 (design notes, 3.10).
+     - Row startup_after_outage.
+     - Met: 5.11 to 6.87 ms.
 
 The crossover at +1 % with 30 mismatch samples at every crossing is
 listed below, from the third command of `make crossings` (extracted core,

@@ -30,6 +30,7 @@ namespace eval characteristics {
         bias_loop_stability      "Bias core and VG_CM replica margin"    "least of the two loops"                         "≥ 60"      extracted
         startup                  "Start-up time"                         "10 us and 1 ms supply ramps, output within 5 mV" "≤ 10"     extracted
         startup_part_imbalance   "Start-up time, part imbalance"         "0, ±0.3%, ±0.5%, both ramps"                    "≤ 10"      extracted
+        startup_after_outage     "Start-up after a supply outage"        "100 us at 0 V, 10 us and 1 ms returns, ±1%"     "≤ 10"      extracted
         bias_startup             "Bias settling"                         "within 5% after the supply ramp"                "≤ 1000"    extracted
         overload_gain            "Gain error after overload"             "10 ms after 5 ms of 20 mV peak, -1%"            "≤ 0.5"     extracted
         overload_balance         "Balance after overload"                "residual back within 5 mV at VOUT, -1%"         "≤ 10"      extracted

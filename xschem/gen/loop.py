@@ -64,10 +64,12 @@ gatecm = dict(
   notes=['Each sense pair compares one gate with VG_CM, so the summed gate side current stays linear with the gates 0.3 V apart.',
          'The CMC diode is four loopgm source units at 10 nA, and CMC takes twice the gate side sum. Its pole then sits four times',
          'above the loop crossover, which keeps 75 degrees of margin at sf, -20 C. With two units the margin fell to 63 degrees there.',
-         'The pull-down is released while the gate side sum exceeds the 37 nA detector source M30. In normal operation that sum is half the',
-         'current of M11 and the CMC diode together (40 nA), so the pull-down trips about 20 mV above VG_CM. M30 must stay under that sum, or the pull-down never releases.',
-         'BOOST_N is a slow ramp, not a logic level. It starts at VSS, charges only once the pull-down has released, and nothing discharges it.',
-         'Once BOOST_N passes a threshold M42 holds PDN low for good, so a gate mean that settles near the trip point cannot restart the pull-down.',
+         'The pull-down is released while the gate side sum exceeds the 37 nA detector source M46. In normal operation that sum is half the',
+         'current of M24 and the CMC diode together (40 nA), so the pull-down trips about 20 mV above VG_CM. M46 must stay under that sum, or the pull-down never releases.',
+         'BOOST_N is a slow ramp, not a logic level. C1 charges only once the pull-down has released.',
+         'Once BOOST_N passes a threshold M58 holds PDN low for good, so a gate mean that settles near the trip point cannot restart the pull-down.',
+         'A supply outage leaves C1 a junction drop above VSS, which would keep M58 on at the return. C2 lifts reset with every rise of VDD,',
+         'so M62 empties C1 before the bias runs, and M61 drains C2 once it does. The timer and the pull-down then restart as at power-up.',
          'C1 sets the boost to end 2 to 4 ms after release. Larger puts the fade late at ss, -20 C, 1.98 V, and smaller ends the boost before the loop settles.'],
   ports=[('iopin','VDD'),('iopin','VSS'),('ipin','GA'),('ipin','GB'),('ipin','VG_CM'),('opin','CMC'),('opin','PDN'),('opin','BOOST_N'),('iopin','IBN')],
   groups=[
@@ -112,8 +114,15 @@ gatecm = dict(
     dict(title='==== boost timer ====', devs=[
       d('M37', P, 1, 20, 1, 'charge', 'IBN', 'VDD', 'VDD', 'W 1, L 80 as four in series, about 1.4 nA', 4, 'charge_stack', 'series element, L 80 in all'),
       d('M41', P, 0.42, 1, 1, 'BOOST_N', 'start', 'charge', 'VDD', 'switch, charges only after pull-down release'),
-      c('C1', 35, 35, 'BOOST_N', 'VSS', '2.5 pF, starts empty so boost is on at power-up'),
+      c('C1', 35, 35, 'BOOST_N', 'VSS', '2.5 pF, empty at every supply rise, so the boost is on'),
       d('M42', N, 1, 1, 1, 'PDN', 'BOOST_N', 'VSS', 'VSS', 'locks the pull-down off once the timer has started'),
+    ]),
+    dict(title='==== supply-rise reset ====', devs=[
+      d('M43', P, 2, 20, 1, 'release', 'IBN', 'VDD', 'VDD', 'one 5 nA unit, flows once the bias runs'),
+      d('M44', N, 2, 10, 1, 'release', 'release', 'VSS', 'VSS', 'diode'),
+      d('M45', N, 2, 10, 1, 'reset', 'release', 'VSS', 'VSS', '5 nA, ends the reset within 0.5 ms once the bias runs'),
+      c('C2', 16, 16, 'reset', 'VDD', '0.5 pF, lifts reset with the rising supply'),
+      d('M46', N, 1, 2, 1, 'BOOST_N', 'reset', 'VSS', 'VSS', 'empties C1 while reset is high, L 2 for leakage'),
     ]),
   ])
 P = dict(loopgm=loopgm, gatecm=gatecm)

@@ -83,6 +83,7 @@ its layout and the other blocks from their schematics.
 | Supply rejection from 20 Hz to 50 kHz, against the plain bridge | at most 0 dB | -13.7 dB |
 | Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 147 Hz, 88.1 deg |
 | Start-up | at most 10 ms | 7.03 ms |
+| Start-up after 100 us with the supply at 0 V | at most 10 ms | 6.87 ms |
 | Recovery after overload, VBR step and bias loss | at most 10 ms | 6.73 ms |
 | Power without the bridge, 1.8 V | at most 0.5 mW | 0.274 mW |
 | Model gain against the transistors | at most 0.5 dB | 0.0006 dB |
