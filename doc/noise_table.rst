@@ -16,7 +16,7 @@ mismatch.
 
 Supply noise is assumed white at 10 uV/rtHz on VDD and VBR together. It
 reaches the input through the supply rejection at 22 kHz of the worst of
-30 mismatch samples at each of +1% and -1% imbalance, -74.22 dB (sample
+30 mismatch samples at each of +1% and -1% imbalance, -74.27 dB (sample
 7 at +1%), in the same corner, supply and temperature.
 
 The contribution of each block is given in the following table.
@@ -54,8 +54,8 @@ The contribution of each block is given in the following table.
    * - Core dummy devices
      - 0.00
      - 0.0
-   * - Supply, 10 uV/rtHz at -74.22 dB (worst mismatch sample)
-     - 1.94
+   * - Supply, 10 uV/rtHz at -74.27 dB (worst mismatch sample)
+     - 1.93
      - 2.6
    * - Total
      - 12.08
