@@ -89,7 +89,9 @@ Bridge imbalance                   up to ±1%
 Carrier                            22 kHz, up to 2 mV peak at INP - INN
 Bias current                       10 uA, 10 Mohm and 1 pF source
 Output load                        2 pF, fixed or sampled (8 per period,
-                                   reset to VSS before each track)
+                                   reset to VSS, then tracked for
+                                   2.6 us). A 1 us track fails the THD
+                                   limit at the hot, low-supply end.
 =================================  ================================
 
 4. Electrical characteristics

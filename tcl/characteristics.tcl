@@ -15,8 +15,8 @@ namespace eval characteristics {
         thd                      "THD"                                   "2 mV peak, harmonics 2 to 5"                    "≤ -60"     extracted
         thd_mismatch             "THD with mismatch"                     "2 mV peak, 30 samples per corner"               "≤ -60"     extracted
         thd_mismatch_low_supply  "THD with mismatch, 1.62 V"             "fast_hot at 1.62 V, 30 samples"                 "≤ -60"     extracted
-        sampled_gain             "Gain into the sampling capacitor"      "2 pF reset to VSS, 8 samples per period"        "44 to 48"  extracted
-        sampled_thd              "THD into the sampling capacitor"       "as above, harmonics 2 and 3"                    "≤ -60"     extracted
+        sampled_gain             "Gain into the sampling capacitor"      "2 pF reset to VSS, 2.6 us track, 8 samples per period" "44 to 48"  extracted
+        sampled_thd              "THD into the sampling capacitor"       "2 pF reset to VSS, 2.6 us track, harmonics 2 and 3" "≤ -60"     extracted
         noise                    "Input noise density"                   "21.5 to 22.5 kHz, bridge included"              "≤ 20"      extracted
         dynamic_range            "Dynamic range"                         "2 mV peak against the noise in 1 kHz"           "≥ 70"      extracted
         psr_balanced             "Supply rejection, mismatch off"        "VDD and VBR together, 22 kHz, ±1%"              "≤ -72"     extracted
