@@ -179,7 +179,10 @@ the plain bridge at every frequency from 20 Hz to 50 kHz (row
 psr_below_carrier, supply rejection curve of section 4).
 
 The loop must stay a hundred times below the carrier, so it takes up to
-7 ms to balance the bridge after power-up. An imbalance beyond the
+7.52 ms to balance the bridge after power-up or after a supply outage.
+That is the worst of the start-up rows of `make test`, mismatch
+included, at ss, -20 C, 1.62 V with resistors low and capacitors high
+(row startup_mismatch_ss_cold). An imbalance beyond the
 gates' range (the gates work from about 0.04 V to VDD - 0.1 V) cannot be
 balanced, and the feedthrough then rises towards that of the plain
 bridge.
