@@ -39,22 +39,22 @@
      - extracted
    * - THD with mismatch
      - 2 mV peak, 30 samples per corner
-     - -84.2
+     - -84.4
      - n/a
-     - -72.1
+     - -72.3
      - dBc
      - ≤ -60
      - extracted
    * - THD with mismatch, 1.62 V
      - fast_hot at 1.62 V, 30 samples
-     - -79.7
+     - -79.5
      - n/a
-     - -74.4
+     - -74.5
      - dBc
      - ≤ -60
      - extracted
    * - Gain into the sampling capacitor
-     - 2 pF reset to VSS, 8 samples per period
+     - 2 pF reset to VSS, 2.6 us track, 8 samples per period
      - 45.3
      - 46.2
      - 46.9
@@ -62,7 +62,7 @@
      - 44 to 48
      - extracted
    * - THD into the sampling capacitor
-     - as above, harmonics 2 and 3
+     - 2 pF reset to VSS, 2.6 us track, harmonics 2 and 3
      - -80.6
      - -80.6
      - -72.6
@@ -88,16 +88,16 @@
    * - Supply rejection, mismatch off
      - VDD and VBR together, 22 kHz, ±1%
      - -101
-     - -95.7
-     - -90.3
+     - -96.2
+     - -90.5
      - dB
-     - ≤ -72
+     - ≤ -84
      - extracted
    * - Supply rejection with mismatch
      - as above, 30 samples per corner
      - -105
      - n/a
-     - -73.4
+     - -73.3
      - dB
      - ≤ -64
      - extracted
@@ -159,17 +159,25 @@
      - extracted
    * - Start-up time
      - 10 us and 1 ms supply ramps, output within 5 mV
-     - 5.14
-     - 6.01
-     - 7.03
+     - 5.15
+     - 6.04
+     - 7.01
      - ms
      - ≤ 10
      - extracted
    * - Start-up time, part imbalance
      - 0, ±0.3%, ±0.5%, both ramps
-     - 0.235
-     - 4.13
-     - 5.58
+     - 0.241
+     - 4.15
+     - 5.64
+     - ms
+     - ≤ 10
+     - extracted
+   * - Start-up after a supply outage
+     - 100 us at 0 V, 10 us and 1 ms returns, ±1%
+     - 5.11
+     - 5.94
+     - 6.87
      - ms
      - ≤ 10
      - extracted
@@ -207,9 +215,9 @@
      - extracted
    * - Settling after IBIAS returns
      - IBIAS at zero for 5 ms, VOUT within 5 mV, -1%
-     - 5.13
-     - 5.82
-     - 6.73
+     - 5.16
+     - 5.87
+     - 6.79
      - ms
      - ≤ 10
      - extracted
@@ -247,9 +255,9 @@
      - model
    * - Model feedthrough error
      - against psr with mismatch off, ±1%
-     - 1.68
-     - 4.04
-     - 7.74
+     - 1.78
+     - 3.84
+     - 6.72
      - dB
      - ≤ 3
      - model

@@ -165,11 +165,11 @@ residuals.
 
 Without the channel, the same bridge passes -52 dB of its supply at 1%
 imbalance. At 22 kHz, with the balancing and mismatch off, the channel
-reaches -90.3 to -101.0 dB at the three corners and -86.9 dB at worst over
+reaches -90.5 to -101.3 dB at the three corners and -86.9 dB at worst over
 the 27 crossings (core extracted), where the triode term alone would
 leave -75 to -78 dB. With 30 mismatch samples per corner the worst
 sample is the figure in section 4. A route that brings 50 fF more from
-one gate or both to VSS moves the worst sample at slow_cold to -70.6 dB
+one gate or both to VSS moves the worst sample at slow_cold to -70.5 dB
 (row psr_gates_load), and the drawn core holds 8.5 fF from GA and 7.4 fF
 from GB to VSS.
 
@@ -213,11 +213,11 @@ Preamplifier input pair            -78.3   -78.4      -78.2     -301.7  -302.0  
 Preamplifier loads                 -133.2  -124.3     -145.8    -49.0   -45.8      -53.6
 loopgm                             -98.4   -112.2     -88.5     -70.7   -79.5      -65.8
 Gain stage                         -8.6    -10.0      -7.7      9.0     10.5       7.9
-gatecm, bias, balancing pair       -0.3    -0.9       -0.4      1.3     1.3        -1.6
+gatecm, bias, balancing pair       -2.2    -2.2       2.6       1.3     1.3        -1.6
 Mismatch off                       27.9    28.5       -37.7     14.4    14.2       -23.1
-Interaction                        0.8     1.2        0.6       0.4     0.4        0.4
-Residual                           -290.1  -295.9     -357.6    -396.4  -400.9     -436.5
-psr (dB)                           -74.13  -72.71     -75.19    -72.24  -70.99     -73.25
+Interaction                        -0.3    -0.5       -0.2      0.4     0.4        0.4
+Residual                           -293.2  -299.0     -355.4    -396.4  -400.9     -436.5
+psr (dB)                           -74.01  -72.64     -75.14    -72.24  -70.99     -73.25
 =================================  ======  =========  ========  ======  =========  ========
 
 loopgm's share is its offset at its input over the preamplifier's gain.
@@ -304,8 +304,9 @@ ideal servo, the gain stage alone at the core's output common mode into
 runs the channel's gain, its psr at plus and minus 1% and the loop
 bench's injection on transistors, and compares the model with them. In
 the clean-clone `make test` run of the three corners (core extracted) the
-model's gain agreed within 0.001 dB, its crossover within 3.5% and its
-feedthrough within 0.4 dB.
+model's gain agreed within 0.001 dB and its crossover within 3.6%. Its
+feedthrough was 1.78 to 6.72 dB away, outside the 3 dB of the row
+model_feedthrough, which stands in signoff/pending (design notes, 8.5).
 A slip at the channel's top level that moves the gain but no block run
 (tests/faults/gain_stage_bias_on_preamp.patch) fails the gain row.
 

@@ -292,7 +292,8 @@ kept values settle the outage row in 5.11 to 6.87 ms over both signs,
 both return ramps and the three corners. Outside the row, with 10 us at
 0 V, and with a 1 ms collapse followed by a 10 us return, slow_cold and
 tt settle in 5.76 to 6.36 ms at +1 % (the same bench with its event
-times as parameters, outside CI).
+times as parameters, outside CI). The outage bench has not been run at
+the crossings of the ranges or with mismatch.
 
 4. Bias
 =======
@@ -1102,9 +1103,12 @@ bench).
        loopgm's trial units, not kept
      - extracted
      - 3.03 / 4.37 / 0.92
-   * - As built: the gates bench of the fifth line, loopgm's own units
+   * - The gates bench of the fifth line, loopgm's own units
      - extracted
      - 4.04 / 7.74 / 1.68
+   * - As built: the same, with gatecm's supply-rise reset (3.10)
+     - extracted
+     - 3.84 / 6.72 / 1.78
    * - As built with k linear in the overdrive, not kept
      - extracted
      - 3.30 / 7.67 / not run

@@ -1092,7 +1092,7 @@ extracted core with the other blocks from their schematics, from
        capacitance, the gain stage's supply path, and a gates bench with
        the channel's loads (design notes, 8.5).
      - Row model_feedthrough (at most 3 dB).
-     - Not met: 4.04, 7.74 and 1.68 dB at tt, slow_cold and fast_hot,
+     - Not met: 3.84, 6.72 and 1.78 dB at tt, slow_cold and fast_hot,
        listed in signoff/pending after six attempts.
    * - 7
      - Found here: THD over the first ten carrier periods after 0.3 ms

@@ -19,7 +19,7 @@ namespace eval characteristics {
         sampled_thd              "THD into the sampling capacitor"       "2 pF reset to VSS, 2.6 us track, harmonics 2 and 3" "≤ -60"     extracted
         noise                    "Input noise density"                   "21.5 to 22.5 kHz, bridge included"              "≤ 20"      extracted
         dynamic_range            "Dynamic range"                         "2 mV peak against the noise in 1 kHz"           "≥ 70"      extracted
-        psr_balanced             "Supply rejection, mismatch off"        "VDD and VBR together, 22 kHz, ±1%"              "≤ -72"     extracted
+        psr_balanced             "Supply rejection, mismatch off"        "VDD and VBR together, 22 kHz, ±1%"              "≤ -84"     extracted
         psr                      "Supply rejection with mismatch"        "as above, 30 samples per corner"                "≤ -64"     extracted
         psr_unbalanced           "Plain bridge feedthrough"              "no channel, ±1%"                                "none"      bench
         psr_below_carrier        "Rejection against the plain bridge"    "worst from 20 Hz to 50 kHz, ±1%, mismatch off"  "≤ 0"       extracted

@@ -74,45 +74,44 @@ its layout and the other blocks from their schematics.
 | Figure | Limit | Worst |
 |--------|-------|-------|
 | Gain at 22 kHz | 44 to 48 dB | 45.32 to 46.95 dB |
-| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -72.1 dBc |
-| THD into the sampled 2 pF load | at most -60 dBc | -72.5 dBc |
+| THD at 2 mV peak, 30 mismatch samples | at most -60 dBc | -72.3 dBc |
+| THD into the sampled 2 pF load | at most -60 dBc | -72.6 dBc |
 | Input-referred noise at 22 kHz | at most 20 nV/rtHz | 12.2 nV/rtHz |
-| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -73.4 dB |
-| Supply rejection at 1%, mismatch off | at most -84 dB | -90.3 dB |
-| Supply rejection with 50 fF more on one or both gates, 30 samples at slow_cold | at most -64 dB | -70.6 dB |
+| Supply rejection at 1%, worst mismatch sample | at most -64 dB | -73.3 dB |
+| Supply rejection at 1%, mismatch off | at most -84 dB | -90.5 dB |
+| Supply rejection with 50 fF more on one or both gates, 30 samples at slow_cold | at most -64 dB | -70.5 dB |
 | Supply rejection from 20 Hz to 50 kHz, against the plain bridge | at most 0 dB | -13.7 dB |
 | Balance loop crossover and phase margin | at most 200 Hz, at least 60 deg | 147 Hz, 88.1 deg |
-| Start-up | at most 10 ms | 7.03 ms |
+| Start-up | at most 10 ms | 7.01 ms |
 | Start-up after 100 us with the supply at 0 V | at most 10 ms | 6.87 ms |
-| Recovery after overload, VBR step and bias loss | at most 10 ms | 6.73 ms |
+| Recovery after overload, VBR step and bias loss | at most 10 ms | 6.79 ms |
 | Power without the bridge, 1.8 V | at most 0.5 mW | 0.274 mW |
 | Model gain against the transistors | at most 0.5 dB | 0.0006 dB |
-| Model supply feedthrough against the transistors | at most 3 dB | 7.74 dB, not met |
+| Model supply feedthrough against the transistors | at most 3 dB | 6.72 dB, not met |
 
 Every row of the specification is met at the three corners, with the
 core extracted. The core's own configuration (signoff/huab_core.toml)
 passes DRC, LVS and its noise row, and signoff/huab_crossings.toml
 passes. signoff/huab.toml ends in SIGNOFF OPEN, since one project row,
-the model's supply feedthrough against the transistors, is missed (7.74
+the model's supply feedthrough against the transistors, is missed (6.72
 dB at slow_cold against 3 dB) and stands in signoff/pending. With the
 drain units the transistors' feedthrough without mismatch is the small
 difference of two large terms, which the fitted pair law of the model
 does not resolve well enough (design notes, 8.5). The stretch row for
-supply rejection (at most -72 dB) is met, at -73.4 dB worst of 30
+supply rejection (at most -72 dB) is met, at -73.3 dB worst of 30
 samples.
 
 signoff/huab_crossings.toml holds the cases found at crossings outside
 the locked corners, each with mismatch: THD at fs, 85 C, 1.62 V with high
-RC (-67.9 dBc worst of 30); the loop crossover at the four cold fs and ff
-crossings (169 Hz worst of 30, phase margin 87.3 degrees or more); and
+RC (-68.8 dBc worst of 30); the loop crossover at the four cold fs and ff
+crossings (167 Hz worst of 30, phase margin 87.3 degrees or more); and
 start-up at 0.3 % imbalance at sf, 85 C, 1.98 V with low RC and at ss,
--20 C, 1.62 V with resistors low and capacitors high (8.39 ms worst of
+-20 C, 1.62 V with resistors low and capacitors high (7.52 ms worst of
 10). doc/design_review.rst gives the figures at the crossings of the
 supply, temperature, process and passive ranges.
 
-A clean clone's `.ci/run` takes 31 minutes on 8 cores (1841 s, empty
-HOME, the last of two runs; the first took 2093 s), which is over the 30
-minutes aimed at. The three configurations
+A clean clone's `.ci/run` took 43 minutes on 8 cores (2551 s, empty
+HOME), which is over the 30 minutes aimed at. The three configurations
 run side by side. Most of the time is the mismatch samples of the supply
 rejection and THD rows (about 300 runs at the three corners) and the
 crossing rows with mismatch (about 170 runs).
